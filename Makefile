@@ -1,0 +1,21 @@
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all sweep test pytest signoff cases
+
+all: sweep
+
+sweep:
+	$(SIGNOFF) sim signoff/azotick.toml trim --corner tt
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+cases:
+	$(PYTHON) tests/cases/make_cases.py

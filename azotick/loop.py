@@ -1,0 +1,141 @@
+"""Loop gain of an error-amplifier loop, broken at the amplifier's output by a series ac source."""
+
+import argparse
+import cmath
+import math
+import sys
+from pathlib import Path
+
+from . import runs
+
+LOOP_DECK = runs.ROOT / "benches" / "loop.sp"
+AMPLIFIER = "xamp"
+
+
+class LoopError(Exception):
+    """The netlist cannot be broken, or the loop gain has no unity crossing."""
+
+
+def _logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def break_loop(text, cell, instance=AMPLIFIER, node="loopbreak"):
+    """The netlist with the amplifier's OUT pin in cell moved to node, and a 0 V ac probe from node back to its net.
+
+    Returns the new text and the name of the net that the amplifier drove.
+    """
+    lines = _logical_lines(text)
+    ports = {}
+    for line in lines:
+        fields = line.split()
+        if len(fields) > 1 and fields[0].lower() == ".subckt":
+            ports[fields[1].lower()] = [port.lower() for port in fields[2:] if "=" not in port]
+    inside, found, result = False, [], []
+    for line in lines:
+        fields = line.split()
+        head = fields[0].lower() if fields else ""
+        if head == ".subckt":
+            inside = fields[1].lower() == cell.lower()
+        elif head.startswith(".ends"):
+            inside = False
+        elif inside and head == instance.lower():
+            nodes = [field for field in fields[1:] if "=" not in field]
+            model = nodes[-1].lower()
+            if model not in ports or "out" not in ports[model]:
+                raise LoopError(f"{instance} in {cell} is an instance of {model}, which has no OUT port")
+            position = 1 + ports[model].index("out")
+            driven = fields[position]
+            fields[position] = node
+            line = " ".join(fields)
+            found.append(driven)
+            result.append(line)
+            result.append(f"vloopbreak {driven} {node} dc 0 ac 1")
+            continue
+        result.append(line)
+    if len(found) != 1:
+        raise LoopError(f"{len(found)} instances named {instance} in subcircuit {cell}; exactly one is needed")
+    return "\n".join(result) + "\n", found[0]
+
+
+def read_ac(path):
+    """Frequencies and complex values of the first vector in a wrdata file of real and imaginary parts."""
+    path = Path(path)
+    if not path.is_file():
+        raise LoopError(f"{path}: no loop-gain file; the simulation wrote none")
+    frequencies, values = [], []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        try:
+            frequency, real, _, imaginary = (float(field) for field in fields[:4])
+        except ValueError:
+            raise LoopError(f"{path}:{number}: not a frequency with real and imaginary parts: {line[:60]!r}") from None
+        if len(fields) < 4:
+            raise LoopError(f"{path}:{number}: not a frequency with real and imaginary parts: {line[:60]!r}")
+        frequencies.append(frequency)
+        values.append(complex(real, imaginary))
+    if len(frequencies) < 2:
+        raise LoopError(f"{path}: fewer than two frequencies")
+    return frequencies, values
+
+
+def phase_margin(frequencies, gains):
+    """Phase margin in degrees and unity-gain frequency of a loop gain that is positive at low frequency."""
+    if abs(gains[0]) <= 1:
+        raise LoopError(f"loop gain {abs(gains[0]):.3g} at {frequencies[0]:g} Hz is not above unity")
+    if gains[0].real <= 0:
+        raise LoopError("loop gain is not positive at the lowest frequency, so the loop is not negative feedback")
+    phases, unwrapped = [cmath.phase(gain) for gain in gains], []
+    for phase in phases:
+        if unwrapped:
+            phase += 2 * math.pi * round((unwrapped[-1] - phase) / (2 * math.pi))
+        unwrapped.append(phase)
+    for index in range(1, len(gains)):
+        before, after = abs(gains[index - 1]), abs(gains[index])
+        if before > 1 >= after:
+            share = math.log(before) / (math.log(before) - math.log(after))
+            low, high = math.log(frequencies[index - 1]), math.log(frequencies[index])
+            unity = math.exp(low + share * (high - low))
+            phase = unwrapped[index - 1] + share * (unwrapped[index] - unwrapped[index - 1])
+            return 180 + math.degrees(phase), unity
+    raise LoopError(f"loop gain stays above unity up to {frequencies[-1]:g} Hz")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="phase margin of one error-amplifier loop of the sensor")
+    parser.add_argument("cell", help="subcircuit that holds the amplifier instance xamp")
+    parser.add_argument("path", help="instance path of that subcircuit in the loop deck, such as xdut.xcore.xptat")
+    options = parser.parse_args(argv)
+    try:
+        header, netlist, folder = runs.signoff_paths()
+        text, driven = break_loop(netlist.read_text(), options.cell)
+        broken = folder / "loop" / "cells.spice"
+        broken.parent.mkdir(parents=True, exist_ok=True)
+        broken.write_text(text)
+        lines = runs.deck(LOOP_DECK, header, broken).splitlines()
+        end = max(index for index, line in enumerate(lines) if line.strip().lower() == ".end")
+        control = [
+            ".control", "op", "ac dec 40 1 1e9",
+            f"let loopgain = -v({options.path}.loopbreak) / v({options.path}.{driven})",
+            "wrdata loop.txt real(loopgain) imag(loopgain)", ".endc",
+        ]
+        runs.ngspice(folder / "loop", "\n".join(lines[:end] + control + lines[end:]) + "\n")
+        margin, unity = phase_margin(*read_ac(folder / "loop" / "loop.txt"))
+    except (runs.SimulationError, LoopError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+    print(f"# {options.cell} loop broken at {AMPLIFIER} OUT ({driven}); unity gain at {unity:.4g} Hz")
+    print(f"pm_deg = {margin:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
