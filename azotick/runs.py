@@ -9,6 +9,7 @@ from .waveform import WaveformError, period, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 OSC_DECK = ROOT / "benches" / "osc.sp"
+SETTLED = 90e-6
 FAILURE = re.compile(r"(?im)^.*(\berror\b|timestep too small|simulation\(s\) aborted|singular matrix|no such vector|is not defined).*$")
 
 
@@ -64,7 +65,7 @@ def frequency(folder, header, netlist, temp, vdd, vddd):
     """Frequency of OUT in Hz from one whole-circuit run of the oscillation deck."""
     ngspice(folder, deck(OSC_DECK, header, netlist, temp=temp, vdd=vdd, vddd=vddd))
     try:
-        return period(*read_wrdata(Path(folder) / "out.txt"), vddd / 2).frequency
+        return period(*read_wrdata(Path(folder) / "out.txt"), vddd / 2, SETTLED).frequency
     except WaveformError as error:
         raise SimulationError(f"{folder}: {error}") from None
 

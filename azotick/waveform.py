@@ -61,15 +61,15 @@ def crossings(times, values, level):
     return edges
 
 
-def period(times, values, level):
-    """Mean period and duty cycle over every whole period after the first edge.
+def period(times, values, level, after=0.0):
+    """Mean period and duty cycle over every whole period after the first edge past after.
 
     The duty cycle is the share of each period spent above level, whichever
     edge comes first.
     """
-    edges = crossings(times, values, level)
+    edges = [edge for edge in crossings(times, values, level) if edge[0] > after]
     if len(edges) < 3:
-        raise WaveformError(f"{len(edges)} crossings of {level:g}; a whole period needs three")
+        raise WaveformError(f"{len(edges)} crossings of {level:g} after {after * 1e6:g} us; a whole period needs three")
     cycles = (len(edges) - 1) // 2
     first, last = edges[0][0], edges[2 * cycles][0]
     high = 0.0
@@ -87,6 +87,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="frequency and duty cycle of a wrdata square wave")
     parser.add_argument("file")
     parser.add_argument("--level", type=float, help="threshold in volts (default: half of $SIGNOFF_VDDD)")
+    parser.add_argument("--after", type=float, default=0.0, help="ignore edges before this time in seconds")
     options = parser.parse_args(argv)
     if options.level is None:
         try:
@@ -94,7 +95,7 @@ def main(argv=None):
         except (KeyError, ValueError):
             raise SystemExit("waveform: no --level and no $SIGNOFF_VDDD")
     try:
-        measured = period(*read_wrdata(options.file), options.level)
+        measured = period(*read_wrdata(options.file), options.level, options.after)
     except WaveformError as error:
         raise SystemExit(f"waveform: {error}")
     print(f"freq_khz = {measured.frequency / 1e3:.6g}")

@@ -7,18 +7,19 @@ xm2 tail ITAIL VDD VDD sg13_hv_pmos w=10u l=8u ng=1 as=2.9p ad=2.9p ps=20.58u pd
 
 * input pair
 * bulk on the common source, so the pair does not move with vdd
-xm3 mirror INP tail tail sg13_hv_pmos w=4u l=4u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xm4 stage INN tail tail sg13_hv_pmos w=4u l=4u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xm3 mirror INP tail tail sg13_hv_pmos w=8u l=1.5u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
+xm4 stage INN tail tail sg13_hv_pmos w=8u l=1.5u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
 
 * mirror load
-xm5 mirror mirror VSS VSS sg13_hv_nmos w=3u l=8u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
-xm6 stage mirror VSS VSS sg13_hv_nmos w=3u l=8u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+* narrow mirror with a high vdsat lets the stage node rise before the crossing, which shortens the delay
+xm5 mirror mirror VSS VSS sg13_hv_nmos w=1.5u l=4u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u
+xm6 stage mirror VSS VSS sg13_hv_nmos w=1.5u l=4u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u
 
 * gain stage on vddd, x2 load from the iload diode
 xm7 ILOAD ILOAD VDDD VDDD sg13_hv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xm8 gain ILOAD VDDD VDDD sg13_hv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 * small gate keeps the stage node light, which sets the delay
-xm9 gain stage VSS VSS sg13_hv_nmos w=0.6u l=0.5u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+xm9 gain stage VSS VSS sg13_hv_nmos w=0.45u l=0.45u ng=1 as=0.1305p ad=0.1305p ps=1.48u pd=1.48u
 
 * output inverter
 xm10 OUT gain VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u

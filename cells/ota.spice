@@ -1,12 +1,12 @@
 .subckt ota VDD VSS INP INN OUT IBIAS
-* inp is the non-inverting input
+* inp non-inverting
 
 * bias diode and tail
 xm10 IBIAS IBIAS VSS VSS sg13_hv_nmos w=5u l=5u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u
 xm5 tail IBIAS VSS VSS sg13_hv_nmos w=5u l=5u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u
 
 * input pair, cross-quad
-* 400 um2 of gate for about 0.7 mV sigma, in weak inversion
+* 200 um2 a side in weak inversion for about 1 mV offset sigma
 xm1a load INN tail VSS sg13_hv_nmos w=10u l=10u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
 xm1b load INN tail VSS sg13_hv_nmos w=10u l=10u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
 xm2a stage INP tail VSS sg13_hv_nmos w=10u l=10u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
@@ -18,12 +18,14 @@ xm3 load load VDD VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.58p ad=0.58p ps=4.58u pd
 xm4 stage load VDD VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
 * second stage
-xm6 OUT stage VDD VDD sg13_hv_pmos w=8u l=10u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
+* xm6 is kept near weak inversion: a self-biased user moves IBIAS with OUT, and the high gm/id of xm6 keeps that inner loop weak
+xm6 OUT stage VDD VDD sg13_hv_pmos w=16u l=4u ng=1 as=4.64p ad=4.64p ps=32.58u pd=32.58u
 xm7 OUT IBIAS VSS VSS sg13_hv_nmos w=10u l=5u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
 
 * miller compensation
-xrz stage zero VSS rppd w=0.5u l=500u
-xcc zero OUT cap_cmim w=20u l=20u
+* sized for 0.8 pF of gate load on out at unity feedback
+xrz stage zero VSS rppd w=0.5u l=1500u
+xcc zero OUT cap_cmim w=35u l=35u
 
 xcw1 IBIAS VSS cparasitic c=3f
 xcw2 stage VSS cparasitic c=2f

@@ -42,6 +42,14 @@ def test_missing_file_fails():
         read_wrdata(CASES / "no_such_wave.txt")
 
 
+def test_edges_before_the_settling_time_are_ignored():
+    times, values = read_wrdata(CASES / "square_10us_30pct.txt")
+    measured = period(times, values, 0.6, after=4e-6)
+    assert measured.seconds == pytest.approx(10e-6, rel=1e-6)
+    assert measured.duty == pytest.approx(0.3, abs=1e-6)
+    assert measured.cycles == 1
+
+
 def test_too_few_edges_fail():
     with pytest.raises(WaveformError, match="a whole period needs three"):
         period([0.0, 1e-6, 2e-6, 3e-6], [0.0, 1.2, 1.2, 1.2], 0.6)

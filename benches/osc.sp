@@ -1,0 +1,18 @@
+azotick whole circuit from power-up, whole periods of OUT after 90 us
+.include benches/fixture.sp
+.param tstop=130u
+
+.tran 50n {tstop}
+.control
+save v(out) v(xdut.vh)
+run
+meas tran vh_settled find v(xdut.vh) at=90u
+meas tran vh_end find v(xdut.vh) at=129u
+let drift = abs(vh_end - vh_settled)
+if ( vh_settled gt 0.5 and vh_settled lt 0.7 and drift lt 2m )
+  wrdata out.txt v(out)
+else
+  echo "vh outside its window of 0.5 to 0.7 v or still moving, so no figure is given"
+end
+.endc
+.end

@@ -1,0 +1,84 @@
+.subckt relaxosc VDD VDDD VSS VH VL ICHG IDIS ITAILH ITAILL ILOADH ILOADL Q
+
+* timing capacitor
+xc1 vc VSS cap_cmim w=56u l=56u
+
+* charge source, x3 from the ichg diode
+xm1 ICHG ICHG VDD VDD sg13_hv_pmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xm2 source ICHG VDD VDD sg13_hv_pmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xm3 source ICHG VDD VDD sg13_hv_pmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xm4 source ICHG VDD VDD sg13_hv_pmos w=2u l=8u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xm5 vc pcasc source VDD sg13_hv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+
+* source cascode bias
+* long diode puts pcasc about 0.25 v under the ichg gate, which leaves the mirror 0.2 to 0.3 v
+xm6 pcasc pcasc VDD VDD sg13_hv_pmos w=0.3u l=40u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xm7 pcasc IDIS VSS VSS sg13_hv_nmos w=1.25u l=20u ng=1 as=0.3625p ad=0.3625p ps=3.08u pd=3.08u
+
+* sink reference
+* the idis diode is a replica of one sink leg with its switch and cascode, so the x6 holds at any drain voltage
+xm8 reference IDIS VSS VSS sg13_hv_nmos w=5u l=20u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u
+xm9 reference_side VDDD reference VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xm10 IDIS ncasc reference_side VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+
+* discharge sink, x6
+* long units for about 1 % matching, the sink ratio sets the period directly
+xm11 sink IDIS VSS VSS sg13_hv_nmos w=5u l=20u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u
+xm12 sink IDIS VSS VSS sg13_hv_nmos w=5u l=20u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u
+xm13 sink IDIS VSS VSS sg13_hv_nmos w=5u l=20u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u
+xm14 sink IDIS VSS VSS sg13_hv_nmos w=5u l=20u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u
+xm15 sink IDIS VSS VSS sg13_hv_nmos w=5u l=20u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u
+xm16 sink IDIS VSS VSS sg13_hv_nmos w=5u l=20u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u
+
+* steering below the cascodes
+* switches sit behind the cascodes, so their gate edges do not couple straight into vc
+xm17 vc_side discharge sink VSS sg13_hv_nmos w=3u l=0.45u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+xm18 dummy_side charge sink VSS sg13_hv_nmos w=3u l=0.45u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+xm19 vc ncasc vc_side VSS sg13_hv_nmos w=24u l=1u ng=1 as=6.96p ad=6.96p ps=48.58u pd=48.58u
+xm20 dummy ncasc dummy_side VSS sg13_hv_nmos w=24u l=1u ng=1 as=6.96p ad=6.96p ps=48.58u pd=48.58u
+xm21 dummy dummy VDD VDD sg13_hv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+
+* sink cascode bias
+* wide cascodes and a long diode leave about 0.2 v on the sink legs, so vc can fall to 0.28 v
+xm22 ncasc ICHG VDD VDD sg13_hv_pmos w=0.5u l=8u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xm23 ncasc ncasc VSS VSS sg13_hv_nmos w=0.3u l=20u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+
+* comparators
+xhigh VDD VDDD VSS vc VH reset ITAILH ILOADH comparator
+xlow VDD VDDD VSS VL vc set ITAILL ILOADL comparator
+
+* reference-ready hold
+* reset is held low until vh passes about 0.35 v (0.12 v fast hot, 0.49 v slow cold), so the loop cannot
+* chatter while vh and vl are still near zero; the pull-down only fights the comparator during start-up
+xm28 unready VH VSS VSS sg13_hv_nmos w=40u l=0.5u ng=1 as=11.6p ad=11.6p ps=80.58u pd=80.58u
+xm29 unready ILOADH VDDD VDDD sg13_hv_pmos w=0.5u l=4u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xm30 reset unready VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+
+* latch, set wins and means charge
+xlatch VDDD VSS set reset Q qb srlatch
+
+* switch drivers
+* strong drivers give fast switch edges, so the handover time hardly moves with vddd
+xm24 discharge Q VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u
+xm25 discharge Q VDDD VDDD sg13_hv_pmos w=3u l=0.45u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+xm26 charge qb VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u
+xm27 charge qb VDDD VDDD sg13_hv_pmos w=3u l=0.45u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+
+* wire loads
+xcw1 vc VSS cparasitic c=20f
+xcw2 VH VSS cparasitic c=20f
+xcw3 VL VSS cparasitic c=20f
+xcw4 ICHG VSS cparasitic c=5f
+xcw5 IDIS VSS cparasitic c=10f
+xcw6 pcasc VSS cparasitic c=3f
+xcw7 ncasc VSS cparasitic c=5f
+xcw8 sink VSS cparasitic c=5f
+xcw9 set VSS cparasitic c=3f
+xcw10 reset VSS cparasitic c=3f
+xcw11 Q VSS cparasitic c=5f
+xcw12 qb VSS cparasitic c=3f
+xcw13 discharge VSS cparasitic c=3f
+xcw14 charge VSS cparasitic c=3f
+xcw15 unready VSS cparasitic c=3f
+
+.ends relaxosc
