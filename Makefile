@@ -6,8 +6,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: sweep
 
+JOBS ?= $(shell nproc)
+
 sweep:
-	$(SIGNOFF) sim signoff/azotick.toml trim --corner tt
+	AZOTICK_JOBS=$(JOBS) $(SIGNOFF) sim signoff/azotick.toml trim --corner tt --samples 0
 
 test: pytest signoff
 

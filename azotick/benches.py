@@ -1,7 +1,9 @@
 """Command benches of the sensor: trim, supply and VDDD sensitivity, run by signoff per corner and sample."""
 
 import argparse
+import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from . import runs, trim
 
@@ -11,12 +13,18 @@ SUPPLY_LOW, SUPPLY_HIGH = 1.62, 3.6
 VDDD_LOW, VDDD_HIGH = 1.08, 1.32
 
 
+def jobs():
+    """Runs side by side; 1 unless AZOTICK_JOBS says more, since signoff already runs corners and samples in parallel."""
+    try:
+        return max(1, int(os.environ.get("AZOTICK_JOBS", "1")))
+    except ValueError:
+        raise runs.SimulationError("AZOTICK_JOBS is not a whole number") from None
+
+
 def sweep(header, netlist, folder, temperatures, vdd, vddd, prefix="trim"):
-    frequencies = []
-    for temp in temperatures:
-        place = folder / runs.folder_name(prefix, temp)
-        frequencies.append(runs.frequency(place, header, netlist, temp, vdd, vddd))
-    return frequencies
+    run = lambda temp: runs.frequency(folder / runs.folder_name(prefix, temp), header, netlist, temp, vdd, vddd)
+    with ThreadPoolExecutor(jobs()) as pool:
+        return list(pool.map(run, temperatures))
 
 
 def trim_bench():

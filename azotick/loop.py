@@ -26,10 +26,11 @@ def _logical_lines(text):
     return lines
 
 
-def break_loop(text, cell, instance=AMPLIFIER, node="loopbreak"):
-    """The netlist with the amplifier's OUT pin in cell moved to node, and a 0 V ac probe from node back to its net.
+def break_loop(text, cell, instance=AMPLIFIER, node="loopbreak", load="loopload"):
+    """The netlist with the amplifier's OUT pin in cell moved to node, and a 0 V ac probe from node to load.
 
-    Returns the new text and the name of the net that the amplifier drove.
+    load joins the net that the amplifier drove through a plain 0 V source, so that both sides of the
+    probe have names inside cell even where that net is a port. Returns the new text and that net.
     """
     lines = _logical_lines(text)
     ports = {}
@@ -56,7 +57,8 @@ def break_loop(text, cell, instance=AMPLIFIER, node="loopbreak"):
             line = " ".join(fields)
             found.append(driven)
             result.append(line)
-            result.append(f"vloopbreak {driven} {node} dc 0 ac 1")
+            result.append(f"vloopbreak {load} {node} dc 0 ac 1")
+            result.append(f"vloopload {driven} {load} dc 0")
             continue
         result.append(line)
     if len(found) != 1:
@@ -109,26 +111,64 @@ def phase_margin(frequencies, gains):
     raise LoopError(f"loop gain stays above unity up to {frequencies[-1]:g} Hz")
 
 
+def last_point(path):
+    """Node voltages at the last time point of an ascii raw file."""
+    lines = Path(path).read_text().splitlines()
+    try:
+        start = lines.index("Variables:") + 1
+        values = lines.index("Values:")
+    except ValueError:
+        raise LoopError(f"{path}: not an ascii raw file") from None
+    names = [line.split()[1] for line in lines[start:values]]
+    blocks = []
+    for line in lines[values + 1:]:
+        fields = line.split()
+        if len(fields) == 2:
+            blocks.append([float(fields[1])])
+        elif len(fields) == 1 and blocks:
+            blocks[-1].append(float(fields[0]))
+    if not blocks or len(blocks[-1]) != len(names):
+        raise LoopError(f"{path}: the last time point is incomplete")
+    return {name[2:-1]: value for name, value in zip(names, blocks[-1])
+            if name.startswith("v(") and "#" not in name}
+
+
+def supplies(ramp):
+    if ramp:
+        return ["vsupply supply 0 pwl(0 0 10u {vdd})", "vdigital vddd 0 pwl(0 0 10u {vddd})"]
+    return ["vsupply supply 0 {vdd}", "vdigital vddd 0 {vddd}"]
+
+
+def with_lines(text, lines):
+    body = text.splitlines()
+    end = max(index for index, line in enumerate(body) if line.strip().lower() == ".end")
+    return "\n".join(body[:end] + lines + body[end:]) + "\n"
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="phase margin of one error-amplifier loop of the sensor")
+    parser = argparse.ArgumentParser(description="phase margin of one error-amplifier loop of the sensor core")
     parser.add_argument("cell", help="subcircuit that holds the amplifier instance xamp")
-    parser.add_argument("path", help="instance path of that subcircuit in the loop deck, such as xdut.xcore.xptat")
+    parser.add_argument("path", help="instance path of that subcircuit in the loop deck, such as xdut.xptat")
     options = parser.parse_args(argv)
     try:
         header, netlist, folder = runs.signoff_paths()
         text, driven = break_loop(netlist.read_text(), options.cell)
-        broken = folder / "loop" / "cells.spice"
-        broken.parent.mkdir(parents=True, exist_ok=True)
-        broken.write_text(text)
-        lines = runs.deck(LOOP_DECK, header, broken).splitlines()
-        end = max(index for index, line in enumerate(lines) if line.strip().lower() == ".end")
-        control = [
-            ".control", "op", "ac dec 40 1 1e9",
-            f"let loopgain = -v({options.path}.loopbreak) / v({options.path}.{driven})",
-            "wrdata loop.txt real(loopgain) imag(loopgain)", ".endc",
-        ]
-        runs.ngspice(folder / "loop", "\n".join(lines[:end] + control + lines[end:]) + "\n")
-        margin, unity = phase_margin(*read_ac(folder / "loop" / "loop.txt"))
+        work = folder / "loop"
+        work.mkdir(parents=True, exist_ok=True)
+        (work / "cells.spice").write_text(text)
+        template = runs.deck(LOOP_DECK, header, work / "cells.spice")
+
+        # settle from power-up, because the core's plain operating point does not converge
+        settle = supplies(True) + [".control", "set filetype=ascii", "tran 0.5u 150u", "write settle.raw", ".endc"]
+        settled = runs.ngspice_retried(work / "settle", with_lines(template, settle))
+        guesses = last_point(settled / "settle.raw")
+        nodeset = [f".nodeset v({node})={value:.9g}" for node, value in guesses.items() if node not in ("supply", "vddd")]
+
+        control = [".control", "op", "ac dec 40 1 1e9",
+                   f"let loopgain = -v({options.path}.loopbreak) / v({options.path}.loopload)",
+                   "wrdata loop.txt real(loopgain) imag(loopgain)", ".endc"]
+        runs.ngspice(work / "ac", with_lines(template, supplies(False) + nodeset + control))
+        margin, unity = phase_margin(*read_ac(work / "ac" / "loop.txt"))
     except (runs.SimulationError, LoopError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1

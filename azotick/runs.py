@@ -61,9 +61,29 @@ def ngspice(folder, text):
     return log
 
 
+def ngspice_retried(folder, text):
+    """Run a deck, and once more with trapezoidal integration if the time step collapsed.
+
+    Returns the folder of the run that passed. The PTAT core's npn devices can stall the step
+    at a comparator edge under one set of tolerances and pass under another, and the periods
+    of runs that pass agree within 0.02 %.
+    """
+    try:
+        ngspice(folder, text)
+        return Path(folder)
+    except SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+    lines = text.splitlines()
+    end = max(index for index, line in enumerate(lines) if line.strip().lower() == ".end")
+    retry = Path(folder) / "retry"
+    ngspice(retry, "\n".join(lines[:end] + [".options method=trap"] + lines[end:]) + "\n")
+    return retry
+
+
 def frequency(folder, header, netlist, temp, vdd, vddd):
     """Frequency of OUT in Hz from one whole-circuit run of the oscillation deck."""
-    ngspice(folder, deck(OSC_DECK, header, netlist, temp=temp, vdd=vdd, vddd=vddd))
+    folder = ngspice_retried(folder, deck(OSC_DECK, header, netlist, temp=temp, vdd=vdd, vddd=vddd))
     try:
         return period(*read_wrdata(Path(folder) / "out.txt"), vddd / 2, SETTLED).frequency
     except WaveformError as error:

@@ -18,4 +18,4 @@ xroute out 0 cparasitic c=50f
 * the core settles within 70 us at every corner, so measurements start at 90 us
 * tight charge and current tolerances, because the default ones stall at comparator edges
 * and move the period by 1.4 %
-.options method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
+.options method=gear reltol=5e-5 abstol=1e-13 chgtol=1e-16

@@ -37,16 +37,18 @@ xq17 diode8 diode8 emitter VSS npn13G2 Nx=1 selft=0
 xq18 diode8 diode8 emitter VSS npn13G2 Nx=1 selft=0
 
 * ptat and ctat resistors
-* xr2 and xr3 stay equal, and their length against xr1 sets the tc of vh (about -400 ppm/K)
+* xr2 and xr3 stay equal, and their length against xr1 sets the tc of vh
+* tuned to -47 ppm/K on the whole circuit's trim residual, which was 0.96 c at -390 ppm/K
 xr1 top8 diode8 VSS rppd w=0.5u l=741u
-xr2 top1 emitter VSS rppd w=0.5u l=4629u
-xr3 top8 emitter VSS rppd w=0.5u l=4629u
+xr2 top1 emitter VSS rppd w=0.5u l=5840u
+xr3 top8 emitter VSS rppd w=0.5u l=5840u
 * emitter lift for the ota input range
 xr4 emitter VSS VSS rppd w=0.5u l=621u
 
 * output string and filters
-xr5 VH VL VSS rppd w=0.5u l=1475u
-xr6 VL VSS VSS rppd w=0.5u l=1475u
+* retuned with xr2 for vh = 0.60 v
+xr5 VH VL VSS rppd w=0.5u l=1697u
+xr6 VL VSS VSS rppd w=0.5u l=1697u
 xc1 VH VSS cap_cmim w=36u l=36u
 xc2 VL VSS cap_cmim w=36u l=36u
 

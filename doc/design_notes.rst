@@ -3,6 +3,29 @@ Design notes
 
 Each design failure met during the work is kept here with its cause and its fix. Figures come from schematic runs of single blocks at tt unless a corner is named.
 
+Whole circuit
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The whole circuit's operating point does not converge, with or without .ic on the capacitor and the latch
+     - The ptat and vref loops each have a low-current state, and their nodes carry nanoamperes through megaohms. Gmin and source stepping fail at every corner, and ngspice's transient fallback then stalls or returns the low-current state (VH near 0 V). Nodesets taken from a settled run helped the core alone at tt only.
+     - Not fixed in the circuit. Every whole-circuit bench starts from a 10 µs ramp of both supplies and measures after 90 µs, when the core has settled at every corner (70 µs at slow_cold). A run costs about 45 s of one core at tt instead of one period. The loop benches settle the core from power-up first and give its final node voltages to the operating point as nodesets.
+   * - The power-up transient stalled with "timestep too small" near 30 µs
+     - While the reference was still below 50 mV the comparators toggled the latch every few nanoseconds, because VH - VL was only tens of millivolts.
+     - A reference-ready hold in the oscillator: an NMOS on VH against a 12 nA PTAT pull-up holds reset low until VH passes about 0.35 V (0.49 V slow_cold, 0.12 V fast_hot). The oscillator then starts once, cleanly.
+   * - With the default tolerances the run stalled at comparator edges, and the period differed by 1.4 % between option sets
+     - The default charge tolerance (10 fC) is coarse against the capacitor's charge per nanosecond (0.3 fC), so the edges were integrated loosely.
+     - abstol = 1e-13 and chgtol = 1e-16 in every whole-circuit deck. At tt the period then agrees within 0.02 % with abstol = 1e-14 and chgtol = 1e-17 and with reltol = 2e-5.
+   * - "Timestep too small" at a comparator edge, reported at the PTAT generator's first npn (tt, -25 °C, 73.6 µs), although no core node moved
+     - A numerical stall of the step control at the switching edge. The same run passes with reltol = 5e-5, with a 20 ns step limit or with trapezoidal integration, and those three give the same frequency within 0.004 %. A smaller gmin (1e-13) also passes but moves the frequency by 1 %, so it is not used.
+     - reltol = 5e-5 in every whole-circuit deck. The command benches run a deck once more with trapezoidal integration when the step collapses, and say so in the run folder (retry).
+
 Oscillator and comparators
 --------------------------
 
@@ -34,3 +57,50 @@ Oscillator and comparators
    * - A measure of a threshold written as {vddd/2} inside .control failed
      - ngspice substitutes no parameters in .control lines.
      - The decks read the threshold from the saved supply node (half = 0.5 * v(vddd)[0]).
+
+Core
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - PTAT mirror at the edge of saturation (-6 mV)
+     - PCASC was too high.
+     - A composite 0.3/20 µm PCASC diode gives at least 0.10 V of margin.
+   * - PTAT loop phase margin only 27 to 36°
+     - The amplifier's bias copy on PBIAS formed a positive inner loop through the amplifier's output sink.
+     - The output PMOS (xm6) moved near weak inversion (16/4 µm), giving 57 to 61°.
+   * - Second DC state of the PTAT generator with top1 near 1.7 V and PBIAS near 0.2 V
+     - A start-up surge put the amplifier inputs above their range.
+     - A runaway clamp from VDD to PBIAS, gated by top1.
+   * - PTAT start-up stuck in a dead state
+     - The PCASC generator depended on the amplifier, whose output was set by leakage while it had no bias.
+     - The kick mirror injects current into both top1 and the amplifier bias, so the amplifier starts with its inputs in the right order.
+   * - Relaxation cycling or no start at slow_cold
+     - The start-up released too early, so the amplifier lost its bias as the current fell.
+     - A weaker release device (0.6/5 µm), which also cut the 105 °C leakage from 315 pA to 44 pA.
+   * - Start-up gated from a supply rail would break the 3.3 V gate-oxide limit at 3.6 V
+     - A PMOS gate at VSS sees the whole supply.
+     - The pull-up stack is gated from top1, in eight 10 µm devices.
+   * - ICHG and ITAIL rise 0.32 %/V from 1.62 to 3.6 V
+     - Impact ionisation in the NMOS cascode once it holds more than about 2.3 V.
+     - Open. The charge current enters the period through both half-periods with opposite signs when the sink is twice the source, so its first-order effect cancels. A triple stack did not fit at 1.62 V cold.
+   * - The reference's first operating point was wrong (VH 0.660 V, 7.7 µA)
+     - ngspice's transient fallback reported a state that was not settled.
+     - Benches start from power-up, and every deck refuses a VH outside 0.5 to 0.7 V.
+   * - A reference start-up that pulled top8 down locked at VH = 0.115 V
+     - Both amplifier inputs fell below the NMOS pair's common-mode range.
+     - The start-up injects into top1 instead.
+   * - Weak start-up injection at slow_cold
+     - 0.15 µA lifted top1 only to 0.44 V from the degenerate state, and the amplifier's first stage froze at picoamperes.
+     - Stronger injection and a wide cascode on the injector, because PBIAS is near 0.7 V at 1.62 V.
+   * - Reference start-up surge with the real PTAT generator at fast_hot (8 µA into top1, VH overshoot to 0.73 V)
+     - PBIAS swings during the PTAT start, and a mirrored injector followed it.
+     - A switched PTAT copy with a 150 kΩ limiter, bringing the top1 peak to 1.25 V.
+   * - Femtoampere nodes in the reference start-up stopped the operating point converging
+     - The off-state nodes kick and pull had no path but leakage.
+     - Keeper devices on both.

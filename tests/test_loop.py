@@ -49,7 +49,8 @@ def test_break_moves_only_the_named_cell_amplifier_output():
     text, driven = loop.break_loop(NETLIST, "ptat")
     assert driven == "PBIAS"
     assert "xamp VDD VSS na nb loopbreak nbias ota" in text
-    assert "vloopbreak PBIAS loopbreak dc 0 ac 1" in text
+    assert "vloopbreak loopload loopbreak dc 0 ac 1" in text
+    assert "vloopload PBIAS loopload dc 0" in text
     assert "xamp VDD VSS nc nd ngate nbias2 ota" in text
     assert text.count("vloopbreak") == 1
 
@@ -57,7 +58,7 @@ def test_break_moves_only_the_named_cell_amplifier_output():
 def test_break_in_the_other_cell():
     text, driven = loop.break_loop(NETLIST, "vref")
     assert driven == "ngate"
-    assert "vloopbreak ngate loopbreak dc 0 ac 1" in text
+    assert "vloopload ngate loopload dc 0" in text
 
 
 def test_break_without_amplifier_fails():
