@@ -37,13 +37,15 @@ def corner_value(name):
 
 
 def deck(template, header, netlist, **parameters):
-    """The template deck behind the corner's header and cells, with temperature and parameters set after them."""
+    """The template deck behind the corner's header and cells, with temperature and parameters set at its end.
+
+    A later .param or .temp line overrides an earlier one, so the settings go last.
+    """
     lines = Path(template).read_text().splitlines()
-    settings = [f".include {header}", f".include {netlist}"]
-    if "temp" in parameters:
-        settings.append(f".temp {parameters.pop('temp'):g}")
+    end = max(index for index, line in enumerate(lines) if line.strip().lower() == ".end")
+    settings = [f".temp {parameters.pop('temp'):g}"] if "temp" in parameters else []
     settings += [f".param {name}={value:g}" for name, value in parameters.items()]
-    return "\n".join([lines[0], *settings, *lines[1:]]) + "\n"
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *lines[1:end], *settings, *lines[end:]]) + "\n"
 
 
 def ngspice(folder, text):
@@ -61,29 +63,42 @@ def ngspice(folder, text):
     return log
 
 
-def ngspice_retried(folder, text):
-    """Run a deck, and once more with trapezoidal integration if the time step collapsed.
+# solver settings tried in turn when the time step collapses; see doc/design_notes.rst
+TRAN = re.compile(r"(?im)^(\.tran\s+\S+\s+\S+)\s*$")
+FALLBACKS = [
+    ("trap", lambda text: text.replace("\n.end\n", "\n.options method=trap\n.end\n")),
+    ("step", lambda text: TRAN.sub(r"\1 0 20n", text)),
+]
 
-    Returns the folder of the run that passed. The PTAT core's npn devices can stall the step
-    at a comparator edge under one set of tolerances and pass under another, and the periods
+
+def ngspice_retried(folder, text):
+    """Run a deck, and again under each fallback while the time step collapses.
+
+    Returns the folder of the run that passed. The PTAT core's npn devices stall the step at
+    some comparator edges under one set of tolerances and pass under another, and the periods
     of runs that pass agree within 0.02 %.
     """
-    try:
-        ngspice(folder, text)
-        return Path(folder)
-    except SimulationError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-    lines = text.splitlines()
-    end = max(index for index, line in enumerate(lines) if line.strip().lower() == ".end")
-    retry = Path(folder) / "retry"
-    ngspice(retry, "\n".join(lines[:end] + [".options method=trap"] + lines[end:]) + "\n")
-    return retry
+    attempts = [(Path(folder), text)] + [(Path(folder) / name, change(text)) for name, change in FALLBACKS]
+    for place, attempt in attempts:
+        try:
+            ngspice(place, attempt)
+            return place
+        except SimulationError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            failure = error
+    raise failure
+
+
+def stop_time(temp):
+    """Run length: the settling time and 2.4 of the slowest corner's periods at temp, which scale near 1/T."""
+    return SETTLED + 2.4 * 15e-6 * 248.15 / (temp + 273.15)
 
 
 def frequency(folder, header, netlist, temp, vdd, vddd):
     """Frequency of OUT in Hz from one whole-circuit run of the oscillation deck."""
-    folder = ngspice_retried(folder, deck(OSC_DECK, header, netlist, temp=temp, vdd=vdd, vddd=vddd))
+    text = deck(OSC_DECK, header, netlist, temp=temp, vdd=vdd, vddd=vddd, tstop=stop_time(temp))
+    folder = ngspice_retried(folder, text)
     try:
         return period(*read_wrdata(Path(folder) / "out.txt"), vddd / 2, SETTLED).frequency
     except WaveformError as error:

@@ -3,6 +3,46 @@ Design notes
 
 Each design failure met during the work is kept here with its cause and its fix. Figures come from schematic runs of single blocks at tt unless a corner is named.
 
+Block operating points
+----------------------
+
+These figures come from block runs outside signoff, on the schematic, with the blocks' neighbours replaced by ideal bias where a row says so. The whole-circuit figures are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - PTAT branch currents I8 / I1 (nA)
+     - 199.9 / 399.8
+     - 150.1 / 300.2
+     - 279.1 / 558.2
+   * - dVbe of the 1:8 pair against Ut ln 16 (mV)
+     - 73.40 / 71.71
+     - 60.16 / 59.29
+     - 93.74 / 90.35
+   * - emitter lift VE (V)
+     - 0.247
+     - 0.203
+     - 0.316
+   * - ota DC gain, unity-gain frequency
+     - 115 dB, 61 kHz
+     - 115 dB, 68 kHz
+     - 113 dB, 54 kHz
+   * - ota offset, 40 fixed-seed samples (sigma)
+     - 1.13 mV
+     -
+     -
+   * - comparator delay at 64 mV/µs, ideal bias (ns)
+     - 150
+     - 174
+     - 119
+
+The 8x units run at 6 nA each, where Vbe is near 0.53 V. That is below the range in which the kit's npn13G2 model was fitted, so the curvature there is an extrapolation of the model.
+
 Whole circuit
 -------------
 
@@ -24,7 +64,7 @@ Whole circuit
      - abstol = 1e-13 and chgtol = 1e-16 in every whole-circuit deck. At tt the period then agrees within 0.02 % with abstol = 1e-14 and chgtol = 1e-17 and with reltol = 2e-5.
    * - "Timestep too small" at a comparator edge, reported at the PTAT generator's first npn (tt, -25 °C, 73.6 µs), although no core node moved
      - A numerical stall of the step control at the switching edge. The same run passes with reltol = 5e-5, with a 20 ns step limit or with trapezoidal integration, and those three give the same frequency within 0.004 %. A smaller gmin (1e-13) also passes but moves the frequency by 1 %, so it is not used.
-     - reltol = 5e-5 in every whole-circuit deck. The command benches run a deck once more with trapezoidal integration when the step collapses, and say so in the run folder (retry).
+     - reltol = 5e-5 in every whole-circuit deck. The collapse still came back in about one run in ten of the mismatch samples at -25 to 0 °C, also with trapezoidal integration. A 20 ns step limit passed every such case, with frequencies within 0.005 % of the runs that passed otherwise, at about twice the cost. Every whole-circuit bench therefore runs through azotick.runs, which tries the deck as written, then with trapezoidal integration, then with the 20 ns limit, and keeps each attempt in its own folder (trap, step). The cause in the circuit is not found yet.
 
 Oscillator and comparators
 --------------------------

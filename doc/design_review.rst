@@ -36,8 +36,8 @@ Serious findings
      - Row saturation at slow_cold over the amplifier, comparator input-stage, source and sink transistors.
    * - S6
      - About 280 transient runs of 2.5 periods at 30 s a period take 370 CPU-minutes against the 30-minute aim.
-     - Transients start from an operating point with .ic on the capacitor and the latch (without uic), one period costs at most 15 s of one core, and the measured cost is written in the README.
-     - CI duration and the CPU time of one period, both recorded in the README.
+     - In the plan, transients start from an operating point with .ic on the capacitor and the latch (without uic). In the circuit that operating point does not converge, so each whole-circuit run starts from a 10 µs supply ramp and measures after 90 µs (about 13 periods at tt). One period costs at most 15 s of one core, and the measured cost is written in the README.
+     - CI duration and the CPU time of one period, both recorded in the README. The operating-point start is on the pending list.
 
 Minor findings
 --------------
@@ -65,7 +65,7 @@ Minor findings
    * - M4
      - The 8x npn units run at 6 nA with Vbe near 0.53 V, below the range in which the kit's model was fitted.
      - Kept, since more current per unit does not fit the power. The datasheet states the caveat.
-     - The ptat operating point (dVbe against Ut ln 16) in the design notes. The datasheet is not written yet.
+     - The ptat operating point in the design notes: dVbe is 73.4 mV against Ut ln 16 = 71.7 mV at tt. The datasheet is not written yet.
    * - M5
      - A plain NOR latch gives Q = QB = 0 when S = R = 1 and races on release, which can happen while VH and VL are still near zero. VDDD ramping before or after VDD is untested.
      - R is gated by the inverse of S, so S and R together give Q = 1.
@@ -92,5 +92,5 @@ Second review
      - Covered by
    * - R1
      - The switching delays depend on VDDD (1.08 to 1.32 V), and no budget, row or bench holds that. Trimmed at 1.08 V and read at 1.32 V, a 0.10 µA gain-stage load and a 0.12 V move of the inverter threshold shift t_d by about 12 ns, the period by 48 ns and the reading at 27 °C by about 1.3 °C.
-     - See the row's result in the README.
+     - The active edge of each comparator is the NMOS gain stage pulling down, so the inverter threshold hardly matters, and the switch drivers were widened to 1.5/3 µm. A block run with ideal bias gave 0.053 % (0.14 °C) from 1.08 to 1.32 V at 27 °C.
      - Row vddd_shift of the project: trimmed at VDDD 1.08 V, read at 27 °C at 1.08 and 1.32 V, at most 0.5 °C at every corner.

@@ -1,0 +1,37 @@
+"""Runs one of the project's decks as a command bench, with the solver fallbacks of azotick.runs."""
+
+import argparse
+import re
+import shutil
+import sys
+
+from . import runs
+
+FIGURE = re.compile(r"^\w+ = -?[0-9.]+(e[+-]?[0-9]+)?$")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="one deck of benches/ at the corner and sample that signoff sets")
+    parser.add_argument("deck", help="deck under benches/, with its title line")
+    parser.add_argument("--keep", action="append", default=[], help="file that the deck writes, copied to $SIGNOFF_DIR")
+    options = parser.parse_args(argv)
+    try:
+        header, netlist, folder = runs.signoff_paths()
+        passed = runs.ngspice_retried(folder / "deck", runs.deck(runs.ROOT / options.deck, header, netlist))
+        for name in options.keep:
+            if (passed / name).is_file():
+                shutil.copy(passed / name, folder / name)
+    except runs.SimulationError as error:
+        print(f"deck: {error}", file=sys.stderr)
+        return 1
+    log = (passed / "run.log").read_text().splitlines()
+    if passed.name != "deck":
+        print(f"# passed with the fallback in {passed.relative_to(folder)}")
+    for line in log:
+        if FIGURE.match(line.strip()) or line.startswith("# "):
+            print(line.strip())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

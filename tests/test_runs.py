@@ -1,0 +1,37 @@
+import pytest
+
+from azotick import runs
+
+
+def test_deck_puts_corner_settings_behind_the_header(tmp_path):
+    template = tmp_path / "deck.sp"
+    template.write_text("title line\nx1 a b cell\n.end\n")
+    text = runs.deck(template, "header.spice", "cells.spice", temp=-25, vdd=1.62)
+    assert text.splitlines() == [
+        "title line", ".include header.spice", ".include cells.spice", "x1 a b cell", ".temp -25", ".param vdd=1.62", ".end"]
+
+
+def test_missing_signoff_variables_fail(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(runs.SimulationError, match=r"\$SIGNOFF_HEADER is not set"):
+        runs.signoff_paths()
+
+
+def test_a_deck_that_ngspice_refuses_fails_without_a_retry(tmp_path):
+    deck = "broken deck\nx1 a 0 no_such_subcircuit\n.tran 1n 10n\n.end\n"
+    with pytest.raises(runs.SimulationError):
+        runs.ngspice_retried(tmp_path / "run", deck)
+    assert not (tmp_path / "run" / "retry").exists()
+
+
+def test_a_clean_deck_passes(tmp_path):
+    deck = "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n"
+    assert runs.ngspice_retried(tmp_path / "run", deck) == tmp_path / "run"
+    assert "v(b) = 5.0" in (tmp_path / "run" / "run.log").read_text()
+
+
+def test_fallbacks_change_only_the_integration():
+    text = "title\n.tran 50n {tstop}\n.control\nrun\n.endc\n.end\n"
+    changed = dict((name, change(text)) for name, change in runs.FALLBACKS)
+    assert changed["trap"].endswith(".endc\n.options method=trap\n.end\n")
+    assert ".tran 50n {tstop} 0 20n\n" in changed["step"]
