@@ -9,7 +9,7 @@ from .waveform import WaveformError, period, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 OSC_DECK = ROOT / "benches" / "osc.sp"
-SETTLED = 90e-6
+SETTLED = 110e-6
 FAILURE = re.compile(r"(?im)^.*(\berror\b|timestep too small|simulation\(s\) aborted|singular matrix|no such vector|is not defined).*$")
 
 

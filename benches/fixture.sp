@@ -15,7 +15,7 @@ xdut vdd vddd 0 out azotick
 xload loadout out vddload 0 sg13g2_inv_1
 xroute out 0 cparasitic c=50f
 
-* the core settles within 70 us at every corner, so measurements start at 90 us
+* the core settles within 100 us at every corner and supply, so measurements start at 110 us
 * tight charge and current tolerances, because the default ones stall at comparator edges
 * and move the period by 1.4 %
 .options method=gear reltol=5e-5 abstol=1e-13 chgtol=1e-16

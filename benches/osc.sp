@@ -1,13 +1,13 @@
-azotick whole circuit from power-up, whole periods of OUT after 90 us
+azotick whole circuit from power-up, whole periods of OUT after 110 us
 .include benches/fixture.sp
-* 130 us holds two periods after 90 us at slow_cold, -25 c
-.param tstop=130u
+* 150 us holds two periods after 110 us at slow_cold, -25 c
+.param tstop=150u
 
 .tran 50n {tstop}
 .control
 save v(out) v(xdut.vh)
 run
-meas tran vh_settled find v(xdut.vh) at=90u
+meas tran vh_settled find v(xdut.vh) at=110u
 let vh_end = v(xdut.vh)[length(v(xdut.vh)) - 1]
 let drift = abs(vh_end - vh_settled)
 if ( vh_settled gt 0.5 and vh_settled lt 0.7 and drift lt 2m )

@@ -55,7 +55,7 @@ Whole circuit
      - Fix
    * - The whole circuit's operating point does not converge, with or without .ic on the capacitor and the latch
      - The ptat and vref loops each have a low-current state, and their nodes carry nanoamperes through megaohms. Gmin and source stepping fail at every corner, and ngspice's transient fallback then stalls or returns the low-current state (VH near 0 V). Nodesets taken from a settled run helped the core alone at tt only.
-     - Not fixed in the circuit. Every whole-circuit bench starts from a 10 µs ramp of both supplies and measures after 90 µs, when the core has settled at every corner (70 µs at slow_cold). A run costs about 45 s of one core at tt instead of one period. The loop benches settle the core from power-up first and give its final node voltages to the operating point as nodesets.
+     - Not fixed in the circuit. Every whole-circuit bench starts from a 10 µs ramp of both supplies and measures after 110 µs. The core settles within 70 µs at slow_cold, but at tt with 1.62 V and -25 °C the PTAT generator needs 80 µs and VH reaches 0.599 V only near 110 µs. A run costs about a minute of one core at tt instead of one period. The loop benches settle the core from power-up first and give its final node voltages to the operating point as nodesets.
    * - The power-up transient stalled with "timestep too small" near 30 µs
      - While the reference was still below 50 mV the comparators toggled the latch every few nanoseconds, because VH - VL was only tens of millivolts.
      - A reference-ready hold in the oscillator: an NMOS on VH against a 12 nA PTAT pull-up holds reset low until VH passes about 0.35 V (0.49 V slow_cold, 0.12 V fast_hot). The oscillator then starts once, cleanly.

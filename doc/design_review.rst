@@ -36,7 +36,7 @@ Serious findings
      - Row saturation at slow_cold over the amplifier, comparator input-stage, source and sink transistors.
    * - S6
      - About 280 transient runs of 2.5 periods at 30 s a period take 370 CPU-minutes against the 30-minute aim.
-     - In the plan, transients start from an operating point with .ic on the capacitor and the latch (without uic). In the circuit that operating point does not converge, so each whole-circuit run starts from a 10 µs supply ramp and measures after 90 µs (about 13 periods at tt). One period costs at most 15 s of one core, and the measured cost is written in the README.
+     - In the plan, transients start from an operating point with .ic on the capacitor and the latch (without uic). In the circuit that operating point does not converge, so each whole-circuit run starts from a 10 µs supply ramp and measures after 110 µs (about 15 periods at tt). One period costs at most 15 s of one core, and the measured cost is written in the README.
      - CI duration and the CPU time of one period, both recorded in the README. The operating-point start is on the pending list.
 
 Minor findings
