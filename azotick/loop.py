@@ -10,6 +10,7 @@ from . import runs
 
 LOOP_DECK = runs.ROOT / "benches" / "loop.sp"
 AMPLIFIER = "xamp"
+VH_WINDOW = (0.5, 0.7)
 
 
 class LoopError(Exception):
@@ -162,6 +163,8 @@ def main(argv=None):
         settle = supplies(True) + [".control", "set filetype=ascii", "tran 0.5u 150u", "write settle.raw", ".endc"]
         settled = runs.ngspice_retried(work / "settle", with_lines(template, settle))
         guesses = last_point(settled / "settle.raw")
+        if not VH_WINDOW[0] < guesses.get("vh", 0.0) < VH_WINDOW[1]:
+            raise LoopError(f"vh is {guesses.get('vh', 0.0):.4g} V after settling, outside {VH_WINDOW[0]:g} to {VH_WINDOW[1]:g} V")
         nodeset = [f".nodeset v({node})={value:.9g}" for node, value in guesses.items() if node not in ("supply", "vddd")]
 
         control = [".control", "op", "ac dec 40 1 1e9",

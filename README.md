@@ -71,7 +71,11 @@ The benches live in benches/ as plain ngspice decks. The trim, supply, VDDD and 
 
 Every whole-circuit bench starts from a 10 µs ramp of both supplies and measures after 110 µs, because the circuit's operating point does not converge (see doc/design_notes.rst). A deck refuses a run whose VH lies outside 0.5 to 0.7 V.
 
-COST
+## Simulation cost
+
+One simulated period of the whole circuit at tt costs 4.6 s of one core, against a budget of 15 s. That figure is the difference between runs of the osc deck to 90 µs (34.3 s) and to 130 µs (53.0 s), which holds four periods, on this machine with one ngspice thread. A whole-circuit run from power-up to 150 µs costs about a minute of one core at tt and two at fast_hot, because the measurement waits for the core to settle.
+
+CIRUN
 
 ## Documents
 
