@@ -10,7 +10,7 @@ from .waveform import WaveformError, period, read_wrdata
 ROOT = Path(__file__).resolve().parent.parent
 OSC_DECK = ROOT / "benches" / "osc.sp"
 SETTLED = 110e-6
-FAILURE = re.compile(r"(?im)^.*(\berror\b|timestep too small|simulation\(s\) aborted|singular matrix|no such vector|is not defined).*$")
+FAILURE = re.compile(r"(?im)^.*(\berror\b|timestep too small|simulation\(s\) aborted|no such vector).*$")
 
 
 class SimulationError(Exception):

@@ -56,6 +56,9 @@ Whole circuit
    * - The whole circuit's operating point does not converge, with or without .ic on the capacitor and the latch
      - The ptat and vref loops each have a low-current state, and their nodes carry nanoamperes through megaohms. Gmin and source stepping fail at every corner, and ngspice's transient fallback then stalls or returns the low-current state (VH near 0 V). Nodesets taken from a settled run helped the core alone at tt only.
      - Not fixed in the circuit. Every whole-circuit bench starts from a 10 µs ramp of both supplies and measures after 110 µs. The core settles within 70 µs at slow_cold, but at tt with 1.62 V and -25 °C the PTAT generator needs 80 µs and VH reaches 0.599 V only near 110 µs. A run costs about a minute of one core at tt instead of one period. The loop benches settle the core from power-up first and give its final node voltages to the operating point as nodesets.
+   * - Trimmed residual of 0.96 °C at tt with VH at -390 ppm/K, a bow with +0.96 °C at -25 °C and -0.89 °C at 50 °C
+     - The starting coefficient over-corrected. With R·ΔV rising by the rppd's 170 ppm/K, the comparator delay shrinking with temperature and the curvature of Vbe, the flat point of this circuit lies near -50 ppm/K, not -400 ppm/K.
+     - R2a and R2b lengthened from 4629 to 5840 µm (VH at -47 ppm/K in a core run from -25 to 105 °C) and the R3 string from 2 x 1475 to 2 x 1697 µm to hold VH at 0.598 V. The worst residual at tt is 0.08 °C (trim bench, schematic).
    * - The power-up transient stalled with "timestep too small" near 30 µs
      - While the reference was still below 50 mV the comparators toggled the latch every few nanoseconds, because VH - VL was only tens of millivolts.
      - A reference-ready hold in the oscillator: an NMOS on VH against a 12 nA PTAT pull-up holds reset low until VH passes about 0.35 V (0.49 V slow_cold, 0.12 V fast_hot). The oscillator then starts once, cleanly.

@@ -56,7 +56,7 @@ Minor findings
      - pytest case test_period_linear_trim_would_be_wrong.
    * - M2
      - The reference resistors of the plan gave VH = 0.589 V at -240 ppm/K rather than 0.60 V at -500 ppm/K. The flat point is near -270 ppm/K for rppd alone and near -400 ppm/K with the comparator delay.
-     - R2 and R1 recomputed with the kit's Vbe, tuning started near -400 ppm/K.
+     - R2 and R1 recomputed with the kit's Vbe, tuning started near -400 ppm/K. On the whole circuit the residual at -390 ppm/K was 0.96 °C, and the flat point came out near -50 ppm/K, so R2 was lengthened to give -47 ppm/K (0.08 °C at tt).
      - Row trim_error at every corner. The model bench's reference run is not built yet.
    * - M3
      - The oscillator current was undercounted (0.65 to 0.75 µA, not 0.30 µA), and the comparator tails raise the total.

@@ -35,3 +35,13 @@ def test_fallbacks_change_only_the_integration():
     changed = dict((name, change(text)) for name, change in runs.FALLBACKS)
     assert changed["trap"].endswith(".endc\n.options method=trap\n.end\n")
     assert ".tran 50n {tstop} 0 20n\n" in changed["step"]
+
+
+@pytest.mark.parametrize("line, fails", [
+    ("Warning: singular matrix:  check node xdut.xcore.xptat.xamp.zero", False),
+    ("Warning: Dynamic gmin stepping failed", False),
+    ("doAnalyses: TRAN:  Timestep too small; time = 7.3e-05", True),
+    ("Error: measure  trip  when(WHEN) : out of interval", True),
+])
+def test_only_errors_and_collapsed_steps_fail_a_run(line, fails):
+    assert bool(runs.FAILURE.search(f"header\n{line}\nfooter")) == fails
