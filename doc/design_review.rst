@@ -25,11 +25,11 @@ Serious findings
    * - S3
      - A latch, switch drivers and a buffer on VDD = 3.6 V put 3.6 V on gates, above the 3.3 V that the hv MOS allow.
      - Everything that switches runs on VDDD (1.08 to 1.32 V).
-     - Row oxide of the project: the largest gate-source, gate-drain or gate-bulk voltage of any MOS at fast_hot, at most 3.3 V.
+     - Row oxide of the project: the largest gate-source, gate-drain or gate-bulk voltage of any MOS at fast_hot in steady state, at most 3.3 V. It is missed at 3.36 V on a PTAT start-up device, and power-up reaches 3.53 V on the PTAT cascodes. Both are open.
    * - S4
      - Below about 0.25 µA both reference diodes are off, R2a and R2b carry all the current and the amplifier sees no input. An operating point can settle with VH near 0.33 V, which runs without offset do not show.
      - The reference start-up is held on until VH passes 0.5 V. Every deck refuses a run whose VH lies outside 0.5 to 0.7 V.
-     - Row startup at every corner, row trim_error_mismatch (10 seeds, each from its own operating point) with the VH window. The planted start-up fault is not built yet.
+     - Row startup at every corner, row trim_error_mismatch (10 seeds, each from its own power-up) with the VH window. The supply bench of fast_hot found the reference not starting at ff, 1.62 V, -25 °C, which is open. The planted start-up fault is not built yet.
    * - S5
      - The comparator pair's source sits at VH + 0.78 V = 1.40 V at slow_cold, leaving 0.22 V under 1.62 V, while a cascoded tail needs 0.4 V.
      - A single long-L PMOS tail.
