@@ -59,9 +59,9 @@ Whole circuit
    * - Trimmed residual of 0.96 °C at tt with VH at -390 ppm/K, a bow with +0.96 °C at -25 °C and -0.89 °C at 50 °C
      - The starting coefficient over-corrected. With R·ΔV rising by the rppd's 170 ppm/K, the comparator delay shrinking with temperature and the curvature of Vbe, the flat point of this circuit lies near -50 ppm/K, not -400 ppm/K.
      - R2a and R2b lengthened from 4629 to 5840 µm (VH at -47 ppm/K in a core run from -25 to 105 °C) and the R3 string from 2 x 1475 to 2 x 1697 µm to hold VH at 0.598 V. The worst residual at tt is 0.08 °C (trim bench, schematic).
-   * - The reference does not start at ff, 1.62 V, -25 °C (supply bench of fast_hot): VH is 0.4 mV at 110 µs and falls further
-     - Not diagnosed yet. The corner crosses fast process with the lowest supply and temperature, where the start-up detector's NMOS threshold and the PTAT current are lowest.
-     - Open, on the pending list under supply_sensitivity. The other supply runs start, and the row's figure is 0.070 °C/V at tt and 0.028 °C/V at slow_cold.
+   * - No oscillation by 110 µs at ff, 1.62 V, -25 °C (supply bench of fast_hot): VH is 0.4 mV at 110 µs
+     - The PTAT generator's start-up is too weak at that crossing. In a core run outside signoff (ff, 1.62 V, -25 °C, core loaded by the oscillator's input devices) top1 stays near 0.59 V while base8 creeps up, and VH reaches 0.595 V only near 190 µs.
+     - Open, on the pending list under supply_sensitivity. A stronger start-up injection at low supply is needed. The other supply runs start, and the row's figure is 0.070 °C/V at tt and 0.028 °C/V at slow_cold.
    * - 3.36 V from gate to drain on the PTAT start-up device xm10 at fast_hot in steady state, above the 3.3 V limit
      - Its drain (kick) rests near VDD once the start-up is off, while its gate sits near 0.24 V.
      - Open, on the pending list under oxide. A cascode on PBIAS, as in the reference's start-up, is the intended fix.
