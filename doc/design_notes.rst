@@ -68,6 +68,12 @@ Whole circuit
    * - The loop benches' ac operating point does not converge at fast_hot, even from the settled node voltages
      - The same convergence failure as the whole circuit's operating point, here at 3.6 V and 105 °C.
      - Open, on the pending list under pm_ptat and pm_ref. Block runs outside signoff with stand-in loads gave 57.3° for ptat and 82° for vref (with an earlier form of its start-up) at fast_hot.
+   * - The trim bench refused runs at 50 °C at slow_cold and fast_hot as still settling, although VH had settled
+     - VH carries about 2 mV peak to peak of comparator kickback, and the drift check compared two instantaneous samples of it.
+     - The osc deck compares the means of VH over the first and the last 10 µs of the measurement window.
+   * - A mismatch run at 105 °C counted as failed on a harmless solver warning
+     - The measurement code treated ngspice's "singular matrix" warning during gmin stepping as a failure.
+     - Only errors, collapsed steps and aborted runs fail a run, and a pytest case holds each kind of line.
    * - The power-up transient stalled with "timestep too small" near 30 µs
      - While the reference was still below 50 mV the comparators toggled the latch every few nanoseconds, because VH - VL was only tens of millivolts.
      - A reference-ready hold in the oscillator: an NMOS on VH against a 12 nA PTAT pull-up holds reset low until VH passes about 0.35 V (0.49 V slow_cold, 0.12 V fast_hot). The oscillator then starts once, cleanly.
