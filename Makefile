@@ -7,10 +7,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: sweep
 
-JOBS ?= $(shell nproc)
-
 sweep:
-	AZOTICK_JOBS=$(JOBS) $(SIGNOFF) sim signoff/azotick.toml trim --corner tt --samples 0
+	$(SIGNOFF) sim signoff/azotick.toml trim --corner tt --samples 0
 	@cat build/signoff/azotick.sim.trim/spec/trim/tt/command.log
 
 test: pytest signoff

@@ -1,9 +1,7 @@
 """Command benches of the sensor: trim, supply and VDDD sensitivity, run by signoff per corner and sample."""
 
 import argparse
-import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 from . import runs, trim
 
@@ -14,18 +12,13 @@ SUPPLIES = [1.62, 1.8, 2.5, 3.3, 3.6]
 VDDD_LOW, VDDD_HIGH = 1.08, 1.32
 
 
-def jobs():
-    """Runs side by side; 1 unless AZOTICK_JOBS says more, since signoff already runs corners and samples in parallel."""
-    try:
-        return max(1, int(os.environ.get("AZOTICK_JOBS", "1")))
-    except ValueError:
-        raise runs.SimulationError("AZOTICK_JOBS is not a whole number") from None
-
-
 def sweep(header, netlist, folder, temperatures, vdd, vddd, prefix="trim"):
-    run = lambda temp: runs.frequency(folder / runs.folder_name(prefix, temp), header, netlist, temp, vdd, vddd)
-    with ThreadPoolExecutor(jobs()) as pool:
-        return list(pool.map(run, temperatures))
+    """Settled Periods at the temperatures in turn; each run's length is guessed from the run before it."""
+    periods = []
+    for temp in temperatures:
+        guess = runs.scaled(periods[-1], temperatures[len(periods) - 1], temp) if periods else None
+        periods.append(runs.oscillation(folder / runs.folder_name(prefix, temp), header, netlist, temp, vdd, vddd, guess)[0])
+    return periods
 
 
 def osc_bench():
@@ -44,7 +37,7 @@ def osc_bench():
 def trim_bench():
     header, netlist, folder = runs.signoff_paths()
     vdd, vddd = runs.corner_value("vdd"), runs.corner_value("vddd")
-    frequencies = sweep(header, netlist, folder, TRIM_TEMPERATURES, vdd, vddd)
+    frequencies = [period.frequency for period in sweep(header, netlist, folder, TRIM_TEMPERATURES, vdd, vddd)]
     errors = trim.residuals(TRIM_TEMPERATURES, frequencies)
     print(f"# trim at {trim.TRIM_LOW:g} and {trim.TRIM_HIGH:g} C, VDD {vdd:g} V, VDDD {vddd:g} V")
     print("# temp_c  freq_khz  residual_c")
@@ -55,24 +48,29 @@ def trim_bench():
     print(f"error_c = {abs(value):.4f}")
 
 
-def supply_sweep(header, netlist, folder, temp, supplies, vddd):
-    """Frequencies over the supplies at one temperature; the first run sets the length of the others."""
-    frequencies, like = {}, None
+def supply_sweep(header, netlist, folder, temp, supplies, vddd, guess):
+    """Frequencies over the supplies at one temperature, with the settled Period of the first run.
+
+    The first run's length comes from guess, and it sets the length of the others.
+    """
+    frequencies, first = {}, None
     for volts in supplies:
         place = folder / runs.folder_name("supply", temp, vdd=volts)
-        measured, _ = runs.oscillation(place, header, netlist, temp, volts, vddd, like)
+        measured, _ = runs.oscillation(place, header, netlist, temp, volts, vddd, runs.scaled(first, temp, temp) if first else guess)
         frequencies[volts] = measured.frequency
-        like = like or measured
-    return frequencies
+        first = first or measured
+    return frequencies, first
 
 
 def supply_bench():
     header, netlist, folder = runs.signoff_paths()
     vdd, vddd = runs.corner_value("vdd"), runs.corner_value("vddd")
     supplies = [vdd] + [volts for volts in SUPPLIES if volts != vdd]
-    with ThreadPoolExecutor(jobs()) as pool:
-        found = pool.map(lambda temp: supply_sweep(header, netlist, folder, temp, supplies, vddd), SUPPLY_TEMPERATURES)
-        sweeps = dict(zip(SUPPLY_TEMPERATURES, found))
+    sweeps, previous = {}, None
+    for temp in SUPPLY_TEMPERATURES:
+        guess = runs.scaled(previous[1], previous[0], temp) if previous else None
+        sweeps[temp], first = supply_sweep(header, netlist, folder, temp, supplies, vddd, guess)
+        previous = (temp, first)
 
     # the chord at the corner's own supply stands in for the 0 and 100 C trim, whose slope
     # differs from it by the trimmed bow (below 0.5 %), and saves two runs
@@ -99,11 +97,13 @@ def vddd_bench():
     header, netlist, folder = runs.signoff_paths()
     vdd = runs.corner_value("vdd")
     points = [trim.TRIM_LOW, trim.TRIM_HIGH]
-    fit = trim.fit(points, sweep(header, netlist, folder, points, vdd, VDDD_LOW, prefix="slope"))
-    readings = {}
+    slope = sweep(header, netlist, folder, points, vdd, VDDD_LOW, prefix="slope")
+    fit = trim.fit(points, [period.frequency for period in slope])
+    readings, guess = {}, runs.scaled(slope[0], points[0], 27)
     for volts in (VDDD_LOW, VDDD_HIGH):
         place = folder / runs.folder_name("vddd", 27, vddd=volts)
-        readings[volts] = fit.reading(runs.frequency(place, header, netlist, 27, vdd, volts))
+        measured, _ = runs.oscillation(place, header, netlist, 27, vdd, volts, guess)
+        readings[volts], guess = fit.reading(measured.frequency), runs.scaled(measured, 27, 27)
     shift = readings[VDDD_HIGH] - readings[VDDD_LOW]
     print(f"# trimmed at VDDD {VDDD_LOW:g} V; reading at 27 C: {readings[VDDD_LOW]:.3f} C at {VDDD_LOW:g} V, {readings[VDDD_HIGH]:.3f} C at {VDDD_HIGH:g} V")
     print(f"shift_c = {abs(shift):.4f}")

@@ -445,7 +445,7 @@ def simulate(folder, header, given, mos, held):
                             f"{runs.VH_WINDOW[0]:g} to {runs.VH_WINDOW[1]:g} V")
     names = vectors(mos, held)
     lines, count = control(names)
-    tstop = runs.stop_time(temp)
+    tstop = runs.full_length(temp)
     text = runs.deck(HEADROOM_DECK, header, given, runs.start_lines(core, vddd) + lines, tstop=tstop)
     passed = runs.ngspice_retried(folder / "run", text)
     chunks = [names[index:index + CHUNK] for index in range(0, len(names), CHUNK)]

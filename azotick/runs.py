@@ -3,17 +3,19 @@
 import os
 import re
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
-from .waveform import TooShort, Unsettled, WaveformError, read_columns, settled_period, threshold_timing
+from .waveform import PERIOD_TOLERANCE, TooShort, Unsettled, WaveformError, read_columns, settled_period, threshold_timing
 
 ROOT = Path(__file__).resolve().parent.parent
 OSC_DECK = ROOT / "benches" / "osc.sp"
 SETTLE_DECK = ROOT / "benches" / "settle.sp"
 CORE_PORTS = ("vh", "vl", "ichg", "idis", "itailh", "itaill", "iloadh", "iloadl")
 
-# the capacitor starts this far below VL, so the first edge comes at once
-START_BELOW_VL = 0.02
+# the capacitor starts this far above VH with the latch reset, so it discharges first and the
+# first rising edge of OUT, which ends the discarded first period, comes after half a period
+START_ABOVE_VH = 0.02
 FAILURE = re.compile(r"(?im)^.*(\berror\b|timestep too small|simulation\(s\) aborted|no such vector).*$")
 
 
@@ -103,7 +105,7 @@ def start_lines(core, vddd):
     """.ic lines that start the whole circuit from the core's operating point.
 
     Core ports are nets of the top level, inner nodes sit under xdut.xcore, and the rppd thermal nodes
-    (.dt) are left free. The capacitor starts just below VL with the latch set, so it charges first.
+    (.dt) are left free. The capacitor starts just above VH with the latch reset, so it discharges first.
     """
     lines = []
     for node, value in sorted(core.items()):
@@ -114,8 +116,8 @@ def start_lines(core, vddd):
     missing = [port for port in CORE_PORTS if port not in core]
     if missing:
         raise SimulationError(f"the core's operating point lacks {', '.join(missing)}")
-    lines.append(f".ic v(xdut.xosc.vc)={core['vl'] - START_BELOW_VL:.6g}")
-    lines.append(f".ic v(xdut.q)={vddd:g} v(xdut.xosc.qb)=0")
+    lines.append(f".ic v(xdut.xosc.vc)={core['vh'] + START_ABOVE_VH:.6g}")
+    lines.append(f".ic v(xdut.q)=0 v(xdut.xosc.qb)={vddd:g}")
     return lines
 
 
@@ -205,35 +207,77 @@ def ngspice_retried(folder, text, accept=None):
     raise failure
 
 
-def stop_time(temp):
-    """Run length: 4.4 of the slowest corner's periods at temp, which scale near 1/T.
+# the slowest corner's period at 300 K; periods scale near 1/T, so this bounds a run's period
+SLOWEST_PERIOD = 12.5e-6
+# the first rising edge comes about half a period after the start (0.515 periods at tt and fast_hot)
+FIRST_RISE = 0.52
+# a run stops this far past its last expected rising edge, in periods, which holds a guess 8 % short
+RUN_MARGIN = 0.3
+# the settled check needs the first rising edge and three whole periods; hot runs need one more
+FEWEST_RISES, MOST_RISES = 4, 5
+# a like run whose last compared periods still differed by more than this share of the settled
+# check's tolerance is expected to need one more edge, since a miss costs a whole second run
+CLOSE_SHARE = 0.5
+# the frequency rises as about T^0.93 at every corner; guesses take a smaller exponent toward a hotter
+# run and a larger one toward a colder run, so that both err toward longer runs
+HOTTER_EXPONENT, COLDER_EXPONENT = 0.85, 1.0
 
-    That holds the discarded first period and the three whole periods that the settled check compares.
-    """
-    return 4.4 * 12.5e-6 * 300 / (temp + 273.15)
+
+@dataclass(frozen=True)
+class Guess:
+    """What a run expects: its settled period and the rising edges after which the settled check holds."""
+
+    seconds: float
+    rises: int
 
 
-# a run cut to a like run's settling stops this far past the rising edge where that run had settled
-LIKE_MARGIN = 0.25
+def slowest_period(temp):
+    return SLOWEST_PERIOD * 300 / (temp + 273.15)
+
+
+def first_guess(temp):
+    """The guess of a run with no like run before it: the slowest corner's period and the fewest edges."""
+    return Guess(slowest_period(temp), FEWEST_RISES)
+
+
+def scaled(measured, temp_from, temp_to):
+    """The guess for a run at temp_to from the settled Period of a like run at temp_from (same circuit and corner)."""
+    exponent = HOTTER_EXPONENT if temp_to > temp_from else COLDER_EXPONENT
+    ratio = ((temp_from + 273.15) / (temp_to + 273.15)) ** exponent
+    close = measured.change > CLOSE_SHARE * PERIOD_TOLERANCE
+    return Guess(measured.seconds * ratio, max(measured.rises + close, FEWEST_RISES))
+
+
+def run_length(guess):
+    """Length of a run that stops just past the rising edge at which guess expects the period to have settled."""
+    return (guess.rises - 1 + FIRST_RISE + RUN_MARGIN) * guess.seconds
+
+
+def full_length(temp):
+    """Length that holds the most rising edges that a settled check needs, at the slowest corner's period."""
+    return run_length(Guess(slowest_period(temp), MOST_RISES))
+
+
 OSC_COLUMNS = 6
 
 
-def oscillation(folder, header, netlist, temp, vdd, vddd, like=None, timing=False):
+def oscillation(folder, header, netlist, temp, vdd, vddd, guess=None, timing=False):
     """Settled period of OUT from one whole-circuit run, with the threshold timing of its last capacitor cycle if asked.
 
-    like, when given, is the settled Period of a run that differs only in supply, and this run stops
-    just past the rising edge at which that one had settled. If it is too short or not settled
-    there, it is made again at the full length in its own folder.
+    The run stops where guess expects the period to have settled; without a guess it expects the
+    slowest corner's period. If it is too short or not settled there, it is made again at the full
+    length in its own folder.
     """
     settings = {"temp": temp, "vdd": vdd, "vddd": vddd, "accept": lambda place: measure(place, vddd, timing)}
-    if like:
-        length = (like.rises + LIKE_MARGIN) * like.seconds
-        try:
-            return measure(whole_circuit(folder, OSC_DECK, header, netlist, tstop=length, **settings), vddd, timing)
-        except (TooShort, Unsettled):
-            folder = Path(folder) / "full"
+    length = run_length(guess or first_guess(temp))
     try:
-        return measure(whole_circuit(folder, OSC_DECK, header, netlist, tstop=stop_time(temp), **settings), vddd, timing)
+        return measure(whole_circuit(folder, OSC_DECK, header, netlist, tstop=length, **settings), vddd, timing)
+    except (TooShort, Unsettled) as error:
+        if length >= full_length(temp):
+            raise SimulationError(str(error)) from None
+    try:
+        place = Path(folder) / "full"
+        return measure(whole_circuit(place, OSC_DECK, header, netlist, tstop=full_length(temp), **settings), vddd, timing)
     except (TooShort, Unsettled) as error:
         raise SimulationError(str(error)) from None
 
@@ -247,11 +291,6 @@ def measure(folder, vddd, timing=False):
         raise type(error)(f"{folder}: {error}") from None
     except WaveformError as error:
         raise SimulationError(f"{folder}: {error}") from None
-
-
-def frequency(folder, header, netlist, temp, vdd, vddd):
-    """Frequency of OUT in Hz from one whole-circuit run."""
-    return oscillation(folder, header, netlist, temp, vdd, vddd)[0].frequency
 
 
 def folder_name(prefix, temp, vdd=None, vddd=None):

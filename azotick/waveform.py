@@ -29,10 +29,13 @@ class Unsettled(WaveformError):
 
 @dataclass(frozen=True)
 class Period:
+    """A settled period; rises and change describe the settling (see settled_period)."""
+
     seconds: float
     duty: float
     cycles: int
     rises: int = 0
+    change: float = 0.0
 
     @property
     def frequency(self):
@@ -193,7 +196,8 @@ def settled_period(times, values, level, tolerance=PERIOD_TOLERANCE, reference=N
     decay must leave less than tolerance still to come. reference, when given, is VH, whose means
     over the same periods must leave less than drift to come; a plain sample of VH would carry the
     comparator kickback. The result's rises is the fewest rising edges after which all this held,
-    so a like run can stop there.
+    so a like run can stop there, and its change is the relative step between the last two periods
+    that the check compared at that edge.
     """
     rises = [time for time, direction in crossings(times, values, level) if direction > 0]
     if len(rises) < 4:
@@ -206,7 +210,9 @@ def settled_period(times, values, level, tolerance=PERIOD_TOLERANCE, reference=N
         raise WaveformError(f"{len(falls)} falling edges within the last period, not one")
     fewest = next(count for count in range(4, len(rises) + 1) if not unsettled(times, rises[:count], tolerance, reference, drift))
     length = rises[-1] - rises[-2]
-    return Period(seconds=length, duty=(falls[0] - rises[-2]) / length, cycles=1, rises=fewest)
+    before, last = (after - start for start, after in zip(rises[fewest - 3:fewest - 1], rises[fewest - 2:fewest]))
+    return Period(seconds=length, duty=(falls[0] - rises[-2]) / length, cycles=1, rises=fewest,
+                  change=abs(last - before) / last)
 
 
 @dataclass(frozen=True)

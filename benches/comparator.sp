@@ -7,7 +7,7 @@ save v(out) v(xdut.xosc.vc) v(xdut.vh) v(xdut.vl) v(xdut.xosc.set) v(xdut.xosc.r
 run
 let half = 0.5 * v(vddd)[length(v(vddd)) - 1]
 meas tran vh_start find v(xdut.vh) at=1u
-meas tran settled when v(out)=$&half rise=1
+meas tran settled when v(out)=$&half rise=2
 meas tran cross_high when v(xdut.xosc.vc)=v(xdut.vh) rise=1 td=$&settled
 meas tran trip_high when v(xdut.xosc.reset)=$&half rise=1 td=$&cross_high
 meas tran cross_low when v(xdut.xosc.vc)=v(xdut.vl) fall=1 td=$&settled

@@ -2,7 +2,8 @@ azotick whole circuit from the core's operating point, OUT, thresholds and compa
 .include benches/fixture.sp
 .param tstop=66u
 
-.tran 50n {tstop}
+* steps up to 200 ns on the ramps; edges still take steps under 1 ns, and the period moves by 3 ppm against 50 ns
+.tran 200n {tstop}
 .control
 save v(out) v(xdut.vh) v(xdut.vl) v(xdut.xosc.vc) v(xdut.xosc.reset) v(xdut.xosc.set)
 run

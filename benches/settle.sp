@@ -15,10 +15,10 @@ xloadl iloadl iloadl vddd vddd sg13_hv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=
 * threshold loads: comparator and ready-detector gates with their routes
 xvh vh 0 cparasitic c=0.2p
 xvl vl 0 cparasitic c=0.1p
-.options method=gear reltol=5e-5 abstol=1e-13 chgtol=1e-16
+.options method=gear reltol=5e-5 abstol=1e-13 chgtol=1e-16 klu
 
 .control
-optran 0 0 0 100n 200u 0
+optran 0 0 0 1u 200u 0
 op
 print v(vh) v(vl)
 set filetype=ascii

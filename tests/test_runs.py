@@ -62,28 +62,62 @@ def fake_runs(monkeypatch, outcomes):
     return made
 
 
-LIKE = waveform.Period(seconds=10e-6, duty=0.5, cycles=1, rises=5)
+SETTLED = waveform.Period(seconds=10e-6, duty=0.5, cycles=1, rises=5)
 
 
-def test_a_like_run_stops_past_the_edge_where_the_other_settled(monkeypatch, tmp_path):
-    made = fake_runs(monkeypatch, [LIKE])
-    assert runs.oscillation(tmp_path, "h", "n", 27, 1.8, 1.2, like=LIKE)[0] is LIKE
-    assert made == [(tmp_path, pytest.approx(52.5e-6))]
+def test_a_guessed_run_stops_past_the_edge_where_the_period_should_have_settled(monkeypatch, tmp_path):
+    made = fake_runs(monkeypatch, [SETTLED])
+    assert runs.oscillation(tmp_path, "h", "n", 27, 1.8, 1.2, runs.Guess(10e-6, 5))[0] is SETTLED
+    # four whole periods after the first rising edge at 0.52 periods, and 0.3 periods of margin
+    assert made == [(tmp_path, pytest.approx(48.2e-6))]
+
+
+def test_a_run_without_a_guess_expects_the_slowest_period_and_the_fewest_edges(monkeypatch, tmp_path):
+    made = fake_runs(monkeypatch, [SETTLED])
+    runs.oscillation(tmp_path, "h", "n", 27, 1.8, 1.2)
+    assert made == [(tmp_path, pytest.approx(3.82 * 12.5e-6 * 300 / 300.15))]
 
 
 @pytest.mark.parametrize("failure", [waveform.TooShort("3 rising edges"), waveform.Unsettled("not settled")])
-def test_a_like_run_that_falls_short_is_made_again_at_full_length(monkeypatch, tmp_path, failure):
-    made = fake_runs(monkeypatch, [failure, LIKE])
-    runs.oscillation(tmp_path, "h", "n", 27, 1.8, 1.2, like=LIKE)
-    assert made == [(tmp_path, pytest.approx(52.5e-6)), (tmp_path / "full", pytest.approx(runs.stop_time(27)))]
+def test_a_guessed_run_that_falls_short_is_made_again_at_full_length(monkeypatch, tmp_path, failure):
+    made = fake_runs(monkeypatch, [failure, SETTLED])
+    runs.oscillation(tmp_path, "h", "n", 27, 1.8, 1.2, runs.Guess(10e-6, 4))
+    assert made == [(tmp_path, pytest.approx(38.2e-6)), (tmp_path / "full", pytest.approx(runs.full_length(27)))]
 
 
 @pytest.mark.parametrize("failure", [waveform.TooShort("3 rising edges"), waveform.Unsettled("not settled")])
 def test_a_full_length_run_that_falls_short_fails(monkeypatch, tmp_path, failure):
-    made = fake_runs(monkeypatch, [failure])
+    made = fake_runs(monkeypatch, [failure, failure])
     with pytest.raises(runs.SimulationError, match=str(failure)):
         runs.oscillation(tmp_path, "h", "n", 27, 1.8, 1.2)
-    assert made == [(tmp_path, pytest.approx(runs.stop_time(27)))]
+    assert made == [(tmp_path, pytest.approx(runs.run_length(runs.first_guess(27)))),
+                    (tmp_path / "full", pytest.approx(runs.full_length(27)))]
+
+
+def test_a_guess_as_long_as_the_full_run_is_not_made_twice(monkeypatch, tmp_path):
+    made = fake_runs(monkeypatch, [waveform.Unsettled("not settled")])
+    with pytest.raises(runs.SimulationError, match="not settled"):
+        runs.oscillation(tmp_path, "h", "n", 27, 1.8, 1.2, runs.Guess(runs.slowest_period(27), 5))
+    assert made == [(tmp_path, pytest.approx(runs.full_length(27)))]
+
+
+@pytest.mark.parametrize("temp_from, temp_to", [(-25, 105), (105, -25)])
+def test_a_scaled_guess_errs_long_where_the_frequency_follows_t_to_the_0_93(temp_from, temp_to):
+    ratio = ((temp_to + 273.15) / (temp_from + 273.15)) ** 0.93
+    guess = runs.scaled(SETTLED, temp_from, temp_to)
+    truth = SETTLED.seconds / ratio
+    assert truth < guess.seconds < 1.04 * truth
+    assert guess.rises == 5
+
+
+@pytest.mark.parametrize("change, rises", [(9e-6, 5), (11e-6, 6)])
+def test_a_like_run_that_settled_close_to_the_tolerance_asks_for_one_more_edge(change, rises):
+    measured = waveform.Period(seconds=1e-5, duty=0.5, cycles=1, rises=5, change=change)
+    assert runs.scaled(measured, 27, 52).rises == rises
+
+
+def test_a_scaled_guess_expects_at_least_the_fewest_edges():
+    assert runs.scaled(waveform.Period(seconds=1e-5, duty=0.5, cycles=1, rises=0), 27, 27).rises == runs.FEWEST_RISES
 
 
 def test_measure_fails_without_a_waveform(tmp_path):

@@ -115,6 +115,8 @@ def test_settled_period_and_the_rising_edge_where_it_settled():
     assert measured.seconds == pytest.approx(10e-6 * (1 + 2e-4 * 0.2**4), rel=1e-7)
     assert measured.duty == pytest.approx(0.5, abs=1e-6)
     assert measured.rises == 5
+    # the third and fourth whole periods, which the check compared at the fifth rising edge
+    assert measured.change == pytest.approx(2e-4 * (0.2**2 - 0.2**3), rel=1e-3)
 
 
 def test_slow_decay_fails_though_the_last_change_is_small():
