@@ -170,11 +170,21 @@ def ngspice(folder, text):
 
 
 # solver settings tried in turn when the time step collapses; see doc/design_notes.rst
-TRAN = re.compile(r"(?im)^(\.tran\s+\S+\s+\S+)\s*$")
-FALLBACKS = [
-    ("trap", lambda text: text.replace("\n.end\n", "\n.options method=trap\n.end\n")),
-    ("step", lambda text: TRAN.sub(r"\1 0 20n", text)),
-]
+TRAN = re.compile(r"(?im)^(\.tran\s+\S+\s+(?:\{[^}\n]*\}|\S+))[ \t]*$")
+def trapezoidal(text):
+    if "\n.end\n" not in text:
+        raise SimulationError("the trapezoidal fallback needs an .end line to put its option before")
+    return text.replace("\n.end\n", "\n.options method=trap\n.end\n")
+
+
+def step_limited(text):
+    changed, count = TRAN.subn(r"\1 0 20n", text)
+    if count != 1:
+        raise SimulationError(f"the step fallback needs one .tran line of a step and a length, and the deck has {count}")
+    return changed
+
+
+FALLBACKS = [("trap", trapezoidal), ("step", step_limited)]
 
 
 def ngspice_retried(folder, text, accept=None):
@@ -187,11 +197,11 @@ def ngspice_retried(folder, text, accept=None):
     trapezoidal run gave a last period 0.68 % short where the step-limited run of the same deck settled
     (design notes). The run as written is judged by its caller alone.
     """
-    attempts = [(Path(folder), text)] + [(Path(folder) / name, change(text)) for name, change in FALLBACKS]
+    attempts = [(Path(folder), lambda text: text)] + [(Path(folder) / name, change) for name, change in FALLBACKS]
     failure = None
-    for number, (place, attempt) in enumerate(attempts):
+    for number, (place, change) in enumerate(attempts):
         try:
-            ngspice(place, attempt)
+            ngspice(place, change(text))
         except SimulationError as error:
             if "timestep too small" not in str(error).lower():
                 raise

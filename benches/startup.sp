@@ -8,8 +8,7 @@ rsupply supply vdd 10
 vdigital vddd 0 pwl(0 0 {vddd_start} 0 {vddd_start + 10u} {vddd})
 vload vddload 0 pwl(0 0 {vddd_start} 0 {vddd_start + 10u} {vddd})
 
-* steps up to 200 ns, as in the oscillation deck
-.tran 200n {tstop + abs(vddd_delay)}
+.tran 50n {tstop + abs(vddd_delay)}
 .control
 save v(out) v(xdut.vh) v(xdut.xcore.xptat.top1) v(xdut.xcore.xptat.base8)
 run

@@ -37,6 +37,17 @@ def test_fallbacks_change_only_the_integration():
     assert ".tran 50n {tstop} 0 20n\n" in changed["step"]
 
 
+def test_the_step_fallback_limits_a_run_whose_length_is_an_expression():
+    text = "title\n.tran 200n {tstop + abs(vddd_delay)}\n.control\nrun\n.endc\n.end\n"
+    step = dict(runs.FALLBACKS)["step"]
+    assert ".tran 200n {tstop + abs(vddd_delay)} 0 20n\n" in step(text)
+
+
+def test_a_deck_whose_run_the_step_fallback_cannot_limit_fails():
+    with pytest.raises(runs.SimulationError, match="needs one .tran line"):
+        dict(runs.FALLBACKS)["step"]("title\n.control\nrun\n.endc\n.end\n")
+
+
 @pytest.mark.parametrize("line, fails", [
     ("Warning: singular matrix:  check node xdut.xcore.xptat.xamp.zero", False),
     ("Warning: Dynamic gmin stepping failed", False),
