@@ -210,7 +210,7 @@ The landed first circuit was read device by device and run outside CI on the sch
    * - C5
      - The whole circuit's operating point did not converge, so every run paid a 110 µs ramp and CI took 40 to 47 minutes on 8 cores.
      - serious
-     - The core is settled alone and the whole circuit starts from .ic on every core node, the capacitor and the latch. The resistor column of the drawn core cut the cost of a run on the extracted core from 127 s to 44 s at tt. Every ngspice run uses one solver thread.
+     - The core is settled alone and the whole circuit starts from .ic on every core node, the capacitor and the latch. The resistor column of the drawn core cut the cost of a run on the extracted core from 127 s to 44 s at tt. Every ngspice run uses one solver thread. The KLU solver, a 200 ns step ceiling in the oscillation deck, a discharge-first start and run lengths guessed from the run before brought a run at tt to 23.5 s and CI to 120.8 CPU-minutes in 18.4 minutes on 8 cores.
      - The CI duration, its CPU time and the cost of one run are in the README.
    * - C6
      - A single period cannot resolve 0.1 °C, because the period jitter from the comparators and the reference is 3 to 7 ns at 27 °C against 3.3 ns for 0.1 °C.
