@@ -230,13 +230,18 @@ class Thresholds:
         return self.cycle - self.ramp
 
 
-def threshold_timing(times, ramp, high, low, reset, set_, level):
-    """Comparator delays and ramp time in the last whole capacitor cycle, from VH crossed upwards to the next crossing.
+@dataclass(frozen=True)
+class Cycle:
+    """Crossing times of the last whole capacitor cycle: VH up (begin), VH down, VL down, VL up and VH up (end)."""
 
-    Each delay runs from the capacitor crossing a threshold to the comparator's output (reset or
-    set) rising through level. The ramp time is what the capacitor spends between the thresholds,
-    so the rest of the cycle is the overshoot that the whole loop delay adds.
-    """
+    begin: float
+    high_down: float
+    low_down: float
+    low_up: float
+    end: float
+
+
+def last_cycle(times, ramp, high, low):
     over_high = crossings(times, [value - threshold for value, threshold in zip(ramp, high)], 0.0)
     over_low = crossings(times, [value - threshold for value, threshold in zip(ramp, low)], 0.0)
     ups = [time for time, direction in over_high if direction > 0]
@@ -248,15 +253,49 @@ def threshold_timing(times, ramp, high, low, reset, set_, level):
     if not (len(high_down) == len(low_down) == len(low_up) == 1 and high_down[0] < low_down[0] < low_up[0]):
         raise WaveformError(f"the capacitor cycle from {begin * 1e6:.4f} to {end * 1e6:.4f} us does not cross "
                             f"VH down, VL down and VL up once each in that order")
+    return Cycle(begin, high_down[0], low_down[0], low_up[0], end)
+
+
+def threshold_timing(times, ramp, high, low, reset, set_, level):
+    """Comparator delays and ramp time in the last whole capacitor cycle, from VH crossed upwards to the next crossing.
+
+    Each delay runs from the capacitor crossing a threshold to the comparator's output (reset or
+    set) rising through level. The ramp time is what the capacitor spends between the thresholds,
+    so the rest of the cycle is the overshoot that the whole loop delay adds.
+    """
+    cycle = last_cycle(times, ramp, high, low)
 
     def trip(signal, after, name):
-        rising = [time for time, direction in crossings(times, signal, level) if direction > 0 and after < time < end]
+        rising = [time for time, direction in crossings(times, signal, level) if direction > 0 and after < time < cycle.end]
         if not rising:
-            raise WaveformError(f"{name} does not rise through {level:g} V between {after * 1e6:.4f} and {end * 1e6:.4f} us")
+            raise WaveformError(f"{name} does not rise through {level:g} V between {after * 1e6:.4f} and {cycle.end * 1e6:.4f} us")
         return rising[0] - after
 
-    return Thresholds(cycle=end - begin, ramp=(low_down[0] - high_down[0]) + (end - low_up[0]),
-                      delay_high=trip(reset, begin, "reset"), delay_low=trip(set_, low_down[0], "set"))
+    return Thresholds(cycle=cycle.end - cycle.begin, ramp=(cycle.low_down - cycle.high_down) + (cycle.end - cycle.low_up),
+                      delay_high=trip(reset, cycle.begin, "reset"), delay_low=trip(set_, cycle.low_down, "set"))
+
+
+# a ramp's slope is fitted over the middle half of the swing, clear of the comparators' kickback
+SLOPE_SWING = (0.25, 0.75)
+
+
+def ramp_slopes(times, ramp, high, low):
+    """Charge and discharge slopes (V/s, both positive) of the capacitor in the last whole cycle."""
+    cycle = last_cycle(times, ramp, high, low)
+
+    def slope(start, stop, name):
+        points = [(time, value) for time, value, top, bottom in zip(times, ramp, high, low)
+                  if start < time < stop and SLOPE_SWING[0] < (value - bottom) / (top - bottom) < SLOPE_SWING[1]]
+        if len(points) < 3:
+            raise WaveformError(f"the {name} ramp from {start * 1e6:.4f} to {stop * 1e6:.4f} us holds {len(points)} "
+                                f"samples in the middle of its swing, too few for a slope")
+        count = len(points)
+        mean_time = sum(time for time, _ in points) / count
+        mean_value = sum(value for _, value in points) / count
+        spread = sum((time - mean_time) ** 2 for time, _ in points)
+        return abs(sum((time - mean_time) * (value - mean_value) for time, value in points) / spread)
+
+    return slope(cycle.low_up, cycle.end, "charge"), slope(cycle.high_down, cycle.low_down, "discharge")
 
 
 def main(argv=None):
