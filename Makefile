@@ -7,9 +7,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: sweep
 
-sweep:
-	$(SIGNOFF) sim signoff/azotick.toml trim --corner tt --samples 0
-	@cat build/signoff/azotick.sim.trim/spec/trim/tt/command.log
+# model bench at each corner, then the model over 1 C steps and over the supply range
+sweep: layout
+	$(PYTHON) -m azotick.sweep
 
 test: pytest signoff
 
