@@ -304,3 +304,26 @@ Core
    * - Femtoampere nodes in the reference start-up stopped the operating point converging
      - The off-state nodes kick and pull had no path but leakage.
      - Keeper devices on both.
+
+Model
+-----
+
+model/azotick.va integrates phase at f = 1/(2·ΔV/S + 4·t_d), where ΔV is VH - VL, S the mean ramp slope of the capacitor (the harmonic mean of the charge and discharge slopes, so that 2·ΔV/S is the time of both ramps) and t_d the mean delay of the two comparators. The model bench takes ΔV from the core's operating point under its loads, and S and t_d from one capacitor cycle of the oscillator after the first, each at the nine temperatures of the agreement row. S is fitted over the middle half of each ramp, clear of the comparators' kickback on the thresholds. Each term is a cubic in temperature about 27 °C. Its largest miss at the nine points is below 10 µV for ΔV, 7 V/s (0.01 %) for S and 14 ps for t_d at every corner.
+
+The model runs about 0.8 % faster than the transistors at every temperature (tt: 99.30 kHz against 98.47 kHz at 20 °C), because the transistor period holds more than the two ramps and four delays. The thresholds seen by the running comparators carry kickback, and the ramp bends near each threshold. The offset is nearly constant, so the two-point trim removes it, and the trimmed residual curves agree within 0.035 °C at tt, 0.026 °C at slow_cold and 0.033 °C at fast_hot (model bench runs of make sweep, record in model/sweep/record.txt).
+
+The supply terms come from block runs at 27 °C at 1.62 and 3.6 V (ΔV -90 ppm/V, S -168 ppm/V, t_d -1376 ppm/V at tt), which together raise the model's frequency by 9 to 42 ppm from 1.8 to 3.6 V, while the transistors' falls by up to 263 ppm (supply bench). The block runs miss part of the circuit's supply dependence, and where it lies was not found. The error is under 0.1 °C of reading, so the datasheet takes supply figures from the transistors.
+
+The row model_dv_tc holds the fitted coefficient of VH - VL at tt between -145 and 55 ppm/K. The first circuit's trimmed bow moved by about 0.0026 °C per ppm/K of the reference (0.96 °C at -390 ppm/K, 0.09 °C at -47 ppm/K), so the window keeps that part of the error within about 0.26 °C of its tuned value. The planted fault tests/faults/short_ctat_resistors.patch shortens R2 and R3 from 5840 to 4840 µm in the schematic and the layout script, which moves the coefficient to about -320 ppm/K (core runs on the schematic at -25, 27 and 105 °C, outside CI: ΔV 340.2, 334.9 and 326.1 mV) while VH stays in its window (0.65 to 0.68 V).
+
+Period jitter
+-------------
+
+ngspice's devices are silent in transient, so the jitter is an estimate from .noise at tt on the extracted core (benches/noise_comparator.sp and benches/noise_reference.sp, runs outside CI, converted by azotick/noise.py). Each comparator has 179 µV rms of input noise from 1 kHz to 3.3 MHz at 27 °C, the window VH - VL 239 µV over that band and 81 µV from 0.1 Hz to 1 kHz, and the charge current 1060 ppm from 1 kHz to 50 kHz and 420 ppm from 0.1 Hz to 1 kHz. rppd makes noise in .noise: one 862 kΩ segment gave 119.5 nV/√Hz, which is √(4kTR). A threshold error moves the capacitor's turning point and so lengthens both ramps of its cycle, which doubles the rule of one v_n/S a crossing. With flicker held flat below 10 kHz the period jitter is 14.8 ns rms at 27 °C (16.7 ns at -25 °C, 12.7 ns at 105 °C), so 24 periods would resolve 0.1 °C (3.07 ns of period). With the full spectra from 0.1 Hz the flicker of the window and of the charge current does not average out, and the reading error at 27 °C is 0.16 °C over 100 periods, 0.13 °C over 1,000 and 0.098 °C over 20,000. The plan expected 3 to 7 ns and tens of periods. The datasheet gives the estimate with its assumptions.
+
+Frequency spread by block
+-------------------------
+
+The kit's mismatch draws can be switched off device by device with the instance parameter mm_ok = 0, which left MOS and npn13G2 at their nominal figures in single-device runs with two seeds. With mismatch in one block at a time (12 samples a block, whole circuit at tt, 27 °C on the extracted core, outside CI, about 21 % sampling error on each figure) the untrimmed spread is 1.88 % from ptat, 1.96 % from vref, 0.80 % from the bias bank, 1.21 % from the comparators and 0.86 % from the rest of relaxosc. In quadrature that is 3.20 %, against 3.31 % in CI from 30 samples. The comparators take almost twice their 0.7 % budget, and a hand calculation from the kit's coefficients puts most of it in their 1.5/4 µm NMOS mirror. The record of 200 samples (records/spread.txt) gives 3.79 %, with a 95 % upper bound of 4.13 %, so the 30 samples of CI read low. Twice the area in the comparators' mirror and input pair at the same W/L would lower it only to about 3.69 %, because ptat and vref hold most of the spread, and the budget needs larger npn arrays in the drawn core. No change was made, and the budget stays open in signoff/pending.
+
+In the same 200-sample record the comparator delay takes 2.4 to 9.2 % of the period (4·t_d), against 5.997 % without mismatch, and 49 samples lie above the 7 % budget that comparator_delay_share holds at the corners. A share that does not change with temperature is removed by the trim, and trim_error_mismatch judges what is left on ten samples (0.62 °C at most). Whether the high-share samples have a larger trimmed error is for the trimmed record of about 150 samples, which has not been run yet.

@@ -1,0 +1,490 @@
+Azotick die-temperature sensor
+==============================
+
+Azotick is an always-on die-temperature sensor for a power-management chip on IHP SG13G2. A PTAT current from an npn13G2 pair with an emitter area ratio of 8 charges and discharges a 4.7 pF cap_cmim capacitor between two thresholds, VH (0.60 V) and VL (0.30 V), which a sub-1 V Banba reference sets. Two comparators and a set-dominant latch turn the triangle on the capacitor into a square wave on OUT near 100 kHz at 27 °C. The frequency is close to proportional to absolute temperature. The counter of the sequencer, running on VDDD, turns it into a reading after a two-point trim at 0 and 100 °C that is linear in frequency.
+
+The reference is given a small negative temperature coefficient (-47 ppm/K at tt, set by the ratio of R2 to R1). Because the frequency is proportional to T divided by VH - VL, that coefficient adds a quadratic term that cancels the bow of the period from the rppd resistors, the comparator delay and the curvature of Vbe. After the two-point trim the worst error from -25 to 105 °C is 0.21 °C over the process corners and 0.62 °C over ten mismatch samples, against the specification's ±2 °C.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+     VDD 1.62 to 3.6 V                                          VDDD 1.08 to 1.32 V
+       |                                                                |
+   +---+----------------------- core (drawn) -----------------------+   |
+   | ptat    npn13G2 4:32, R_ptat, R_E, cascoded PMOS mirror 2:1,   |   |
+   |         ota, start-up, master bias PBIAS and PCASC             |   |
+   | vref    Banba reference, npn13G2 2:16, R1, R2a, R2b, R_E2,     |   |
+   |         R3 string, ota, start-up held until VH passes 0.5 V    |   |
+   | bias bank of PTAT copies                                       |   |
+   +--ICHG--IDIS--ITAILH/L--ILOADH/L----------VH--------VL----------+   |
+        |    |      |         |               |         |               |
+   +----+----+------+---------+--- relaxosc --+---------+---------------+---+
+   | 4.7 pF cap_cmim, 0.30 uA source always on, 0.60 uA sink steered behind |
+   | its cascodes, comparator input stages on VDD, gain stages, srlatch,    |
+   | switch drivers and reference-ready hold on VDDD                        |
+   +-----------------------------------+------------------------------------+
+                                       Q
+                                  outbuf (VDDD) ----> OUT
+
+Every analog part (PTAT generator, reference, bias bank, comparator input stages, capacitor source and sink) runs from VDD. Every switching part (comparator gain stages, latch, switch drivers, output buffer) runs from VDDD, so OUT needs no level shifter and the switching delays do not move with VDD.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 20 56
+
+   * - Port
+     - Direction
+     - Range
+     - Function
+   * - VDD
+     - supply
+     - 1.62 to 3.6 V
+     - analog supply
+   * - VDDD
+     - supply
+     - 1.08 to 1.32 V
+     - digital core supply of the switching parts and of the load on OUT
+   * - VSS
+     - ground
+     - 0 V
+     - common ground
+   * - OUT
+     - output
+     - 0 to VDDD
+     - square wave of about 50 % duty cycle, frequency close to proportional to absolute temperature, drives one sg13g2_stdcell input and 50 fF of routing
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - Condition
+     - Min
+     - Max
+     - Note
+   * - VDD
+     - 1.62 V
+     - 3.6 V
+     - fed through 10 Ω in every testbench
+   * - VDDD
+     - 1.08 V
+     - 1.32 V
+     - the reading depends on VDDD (see Caveats)
+   * - die temperature
+     - -25 °C
+     - 105 °C
+     -
+   * - load on OUT
+     -
+     - one stdcell input and 50 fF
+     - on VDDD
+   * - supply order
+     -
+     -
+     - either order. VDDD may stay off while VDD is up.
+
+With VDD at 3.6 V and VDDD off, no MOS gate sees more than the kit's 3.3 V (runs at slow_cold and fast_hot). OUT gives no edge before VH has reached 0.5 V, with both supplies together at every corner and with VDDD 10 µs early, 10 µs late or 100 µs late at tt and slow_cold, so the first edge a counter sees belongs to a real period.
+
+Verification corners
+--------------------
+
+The figures below are taken at three corners of process, supply and temperature. The trim and supply benches keep the process and supplies of a corner and sweep the temperature. Mismatch runs are fixed-seed samples at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 28 12 12 20
+
+   * - Corner
+     - MOS
+     - Resistors, capacitors, HBT
+     - VDD
+     - VDDD
+     - Temperature
+   * - tt
+     - tt
+     - typical
+     - 1.8 V
+     - 1.2 V
+     - 27 °C
+   * - slow_cold
+     - ss
+     - wcs
+     - 1.62 V
+     - 1.08 V
+     - -25 °C
+   * - fast_hot
+     - ff
+     - bcs
+     - 3.6 V
+     - 1.32 V
+     - 105 °C
+
+Electrical characteristics
+--------------------------
+
+Every figure of this section comes from the CI run of .ci/run on commit 884426b, whose circuit and figures are those of the run of dcbc8cc in the README. Each whole-circuit run simulates the extracted netlist of the drawn core (wiring capacitance, 5,818 fF in all, and no wire resistance) together with the schematic netlists of comparator, srlatch, outbuf, relaxosc and azotick, which carry estimated wire loads. signoff words these rows "on the schematic" because comparator, srlatch and outbuf have no layout. Min and max are taken over the three corners unless the conditions name mismatch samples, and typical is the tt corner. The frequency sensitivity is the slope between the 0 and 100 °C points of each trim table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 24 9 9 9 8 15
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Frequency, untrimmed
+     - 27 °C
+     - 82.69
+     - 100.64
+     - 124.49
+     - kHz
+     - osc, extracted core
+   * - Frequency, untrimmed
+     - 27 °C, tt, 30 mismatch samples (typ is their mean)
+     - 92.79
+     - 99.88
+     - 106.06
+     - kHz
+     - osc, extracted core
+   * - Frequency spread, 1 sigma
+     - 27 °C, tt, 30 mismatch samples
+     -
+     - 3.31
+     -
+     - %
+     - osc, extracted core
+   * - Frequency spread, 1 sigma
+     - 27 °C, tt, 200 mismatch samples
+     -
+     - 3.79
+     - 4.13 (95 % bound)
+     - %
+     - records/spread.txt, extracted core
+   * - Frequency
+     - -25 °C
+     - 69.48
+     - 84.45
+     - 104.34
+     - kHz
+     - trim, extracted core
+   * - Frequency
+     - 105 °C
+     - 102.38
+     - 124.89
+     - 154.81
+     - kHz
+     - trim, extracted core
+   * - Frequency sensitivity
+     - 0 to 100 °C
+     - 0.253
+     - 0.311
+     - 0.388
+     - kHz/°C
+     - trim, extracted core
+   * - Frequency sensitivity
+     - 0 to 100 °C, tt, 10 mismatch samples
+     - 0.274
+     -
+     - 0.329
+     - kHz/°C
+     - trim, extracted core
+   * - Duty cycle of OUT
+     - at each corner's own supply and temperature
+     - 49.90
+     - 50.09
+     - 50.14
+     - %
+     - osc, extracted core
+   * - Error after two-point trim, largest magnitude
+     - -25 to 105 °C, trimmed at 0 and 100 °C
+     -
+     - 0.099
+     - 0.206
+     - °C
+     - trim, extracted core
+   * - Error after two-point trim, largest magnitude
+     - -25 to 105 °C, tt, 10 mismatch samples
+     - 0.097
+     -
+     - 0.620
+     - °C
+     - trim, extracted core
+   * - Supply sensitivity
+     - steepest slope between neighbouring supplies of 1.62, 1.8, 2.5, 3.3 and 3.6 V, at -25, 27 and 105 °C
+     - 0.074
+     - 0.085
+     - 0.085
+     - °C/V
+     - supply, extracted core
+   * - Reading shift with VDDD
+     - 27 °C, trimmed at VDDD 1.08 V, read at 1.32 V
+     - 0.107
+     - 0.172
+     - 0.243
+     - °C
+     - vddd, extracted core
+   * - Power, both supplies
+     - 1.8 V, 27 °C, tt
+     -
+     - 8.10
+     -
+     - µW
+     - power, extracted core
+   * - Start-up time
+     - 10 µs ramp of both supplies, to both loops settled and a full period of OUT
+     - 68.8
+     - 86.3
+     - 86.3
+     - µs
+     - startup, extracted core
+   * - Start-up time
+     - ff, -25 °C, 1.62 V, where the PTAT start-up is weakest
+     -
+     -
+     - 57.4
+     - µs
+     - startup, extracted core
+   * - Start-up time
+     - VDDD 10 µs before VDD, 10 µs after and 100 µs after, tt and slow_cold, from the later supply
+     - 24.3
+     -
+     - 86.3
+     - µs
+     - startup, extracted core
+   * - Edges of OUT before VH reaches 0.5 V
+     - every corner and every supply order above
+     -
+     - 0
+     - 0
+     - edges
+     - startup, extracted core
+   * - VH
+     - core under its loads
+     - 0.5928
+     - 0.5983
+     - 0.6019
+     - V
+     - core configuration, extracted core alone
+   * - VL
+     - core under its loads
+     - 0.2964
+     - 0.2991
+     - 0.3009
+     - V
+     - core configuration, extracted core alone
+   * - Comparator delay at VH
+     - in the running oscillator, at each corner's own supply and temperature
+     - 97.8
+     - 149.4
+     - 208.2
+     - ns
+     - osc, extracted core
+   * - Four comparator delays as a share of the period
+     - at each corner's own supply and temperature
+     - 5.77
+     - 6.00
+     - 6.00
+     - %
+     - osc, extracted core
+
+The three frequency rows at -25, 27 and 105 °C take each corner at its own supplies. The largest trimmed error comes at -25 °C at tt, slow_cold and in the mismatch sample with the largest error (sample 7), and at 75 °C at fast_hot.
+
+Design margins
+--------------
+
+These rows judge the circuit rather than its function at the port. They come from the same CI run on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 10 10 10 10 16
+
+   * - Margin
+     - tt
+     - slow_cold
+     - fast_hot
+     - Unit
+     - Limit
+   * - Phase margin of the PTAT generator loop
+     - 57.2
+     - 59.4
+     - 55.0
+     - deg
+     - at least 45
+   * - Phase margin of the reference loop
+     - 83.9
+     - 85.6
+     - 82.9
+     - deg
+     - at least 45
+   * - Largest gate-oxide voltage, steady state at 3.6 V
+     -
+     - 2.71
+     - 3.09
+     - V
+     - at most 3.3
+   * - Largest gate-oxide voltage during the 10 µs ramp to 3.6 V
+     -
+     - 2.91
+     - 3.23
+     - V
+     - at most 3.3
+   * - Largest gate-oxide voltage, VDD at 3.6 V and VDDD off
+     -
+     - 2.71
+     - 3.08
+     - V
+     - at most 3.3
+   * - Smallest saturation margin, 1.62 V
+     -
+     - -2.12
+     - -69.39
+     - mV
+     - at least 0, not met
+   * - Smallest saturation margin, 3.6 V
+     -
+     - -2.37
+     - -69.77
+     - mV
+     - at least 0, not met
+
+The saturation margins are not met. At slow_cold the low comparator's pair device (xlow.xm4) touches its triode edge for an instant as the capacitor voltage climbs back through VL. At fast_hot the discharge cascode (xosc.xm19) leaves saturation at the end of each discharge, when the capacitor is 10 mV below VL. The trim, supply and start-up figures above were all taken with these margins as they are. signoff/pending and the design notes give the attempts made on each.
+
+Main curves
+-----------
+
+.. figure:: frequency_temperature.png
+   :alt: frequency of OUT against temperature at tt, slow_cold and fast_hot
+
+   Untrimmed frequency against temperature at each corner's own supplies. The points are the transistor runs of the trim bench on the extracted core (CI run of 884426b) and the lines are the model's 1 °C sweeps (model/sweep, see Model). The model's frequency lies 0.77 to 0.98 % above the transistor points, which the trim removes.
+
+.. figure:: trim_residual.png
+   :alt: error after the two-point trim against temperature
+
+   Reading minus temperature after the two-point trim at 0 and 100 °C. The points are the transistor runs at the three corners and the grey lines the ten mismatch samples at tt (trim bench, extracted core, CI run of 884426b). The coloured lines are the model's 1 °C sweeps, each trimmed in the same way.
+
+.. figure:: frequency_supply.png
+   :alt: frequency change against VDD at -25, 27 and 105 degrees
+
+   Frequency change from its value at VDD = 1.8 V against VDD at -25, 27 and 105 °C, at each corner with its own VDDD. The points are the transistor runs of the supply bench (extracted core, CI run of 884426b) and the lines the model's supply sweeps. At tt, 27 °C, 1 °C is 3,090 ppm of the frequency. The largest change, 263 ppm at fast_hot, -25 °C and 3.6 V, moves that corner's reading by 0.07 °C.
+
+.. figure:: startup.png
+   :alt: VH and OUT against time after the supply ramp
+
+   VH and OUT at tt, 27 °C, with VDD and VDDD ramped together from 0 in 10 µs (start-up bench, extracted core, CI run of 884426b). VH passes 0.5 V at 65.2 µs, and the first edge of OUT follows. The dashed line marks the start-up time of 86.3 µs, when both loops are within 1 % and a full period has passed.
+
+The plots are drawn by ``python3 tools/plots.py RUN``, where RUN is the spec folder of a sign-off run of the sensor (build/signoff/azotick/spec of the CI run named above). The script also reads the model's sweeps from model/sweep and fails, naming the missing file, when any input of a plot is absent. It needs matplotlib.
+
+Trim
+----
+
+Every part is trimmed at two die temperatures, 0 and 100 °C. Its frequency is measured at each, at the VDD and VDDD that it will run on, and the two frequencies f0 and f100 (or the counts that stand for them) are stored. A later frequency f is read as
+
+.. math::
+
+   T = 100\,^{\circ}\mathrm{C} \cdot \frac{f - f_0}{f_{100} - f_0}
+
+The reading is linear in frequency and not in period, because the frequency is close to proportional to absolute temperature. Both points must be measured on every part, since the sensitivity of the ten mismatch samples ranges from 0.274 to 0.329 kHz/°C and the frequency of thirty samples at 27 °C spreads by 3.3 % (1 sigma). An error in the chamber temperature at a trim point goes straight into the reading, at full weight at that point and in proportion to the distance from the other point elsewhere. The trimmed errors in this datasheet take the trim temperatures as exact.
+
+The sensor must be trimmed with the same VDDD that it is read with, because the reading moves by up to 0.24 °C when VDDD goes from 1.08 to 1.32 V (see Caveats). VDD matters much less (0.085 °C/V at most).
+
+Reading the output
+------------------
+
+OUT is asynchronous to the counter's clock and must be synchronized into its domain before edges are counted. A reading must not begin within 200 µs of the later supply coming up, which is the specification's start-up limit (86.3 µs was the longest start-up in the runs). Either of two methods can be used.
+
+Period counting
+   The counter counts cycles of a reference clock of frequency f_ref over N whole periods of OUT, from one rising edge to the N-th rising edge after it. The count is M = N·f_ref/f, so f = N·f_ref/M. With the trim stored as counts M0 and M100 over the same N, the reading is T = 100 °C·(1/M - 1/M0)/(1/M100 - 1/M0), which needs one division a reading. One clock cycle changes the reading by about f²/(N·f_ref·S), where S is the sensitivity in Hz/°C.
+
+Window counting
+   The counter counts rising edges K of OUT in a window of length T_w timed by the reference clock. The count is K = f·T_w, and the reading T = 100 °C·(K - K0)/(K100 - K0) is linear in the count. One count is 1/(T_w·S) of temperature, so at tt, where S is 311 Hz/°C, a resolution of 0.1 °C needs a window of 32 ms.
+
+Both methods take the frequency relative to the reference clock. A relative change ε of that clock between trim and reading moves the reading by about ε·f/S, which at tt, 27 °C is 0.32 °C for every 0.1 % of clock error.
+
+Period jitter and averaging
+---------------------------
+
+ngspice's devices are silent in transient, so the period jitter is an estimate from .noise analyses at tt on the extracted core, not a transient figure. benches/noise_comparator.sp gives each comparator's input-referred noise at its trip point, biased from the core as in the oscillator, and benches/noise_reference.sp gives the noise of VH, VL, the window VH - VL and the charge current of the core under the oscillator's loads. azotick/noise.py turns the spectra into time. A threshold error moves the capacitor's turning point, so it lengthens both ramps of that cycle and counts twice, and a charge-current error changes the slope of both ramps.
+
+At 27 °C each comparator has 179 µV rms of input noise from 1 kHz to 1/(2·t_d) (3.3 MHz), the window carries 239 µV over the same band and 81 µV from 0.1 Hz to 1 kHz, and the charge current 1060 ppm from 1 kHz to 50 kHz and 420 ppm from 0.1 Hz to 1 kHz. One period of 0.1 °C is 3.07 ns at 27 °C (0.311 kHz/°C at 100.6 kHz).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Estimate at tt
+     - -25 °C
+     - 27 °C
+     - 105 °C
+   * - white period jitter, rms (flicker held flat below 10 kHz)
+     - 16.7 ns
+     - 14.8 ns
+     - 12.7 ns
+   * - 0.1 °C of period
+     - 4.38 ns
+     - 3.07 ns
+     - 2.01 ns
+   * - periods for 0.1 °C rms, white noise only
+     - 15
+     - 24
+     - 40
+   * - reading error over 100 periods, with flicker from 0.1 Hz
+     - 0.13 °C
+     - 0.16 °C
+     - 0.19 °C
+   * - reading error over 1,000 periods, with flicker
+     - 0.11 °C
+     - 0.13 °C
+     - 0.16 °C
+   * - reading error over 20,000 periods, with flicker
+     - 0.082 °C
+     - 0.098 °C
+     - 0.119 °C
+
+A single period cannot resolve 0.1 °C. With white noise alone a reading of a few tens of periods would, but the flicker noise of the reference window and of the charge current does not average out, and with it the estimate reaches 0.1 °C at 27 °C only near 20,000 periods (0.2 s). A counter that averages 1,000 periods (10 ms) reads to about 0.13 °C rms at 27 °C. The figures beyond about 10,000 periods depend on the lowest simulated frequency (0.1 Hz) and are uncertain. The estimate treats its sources as independent, leaves out the noise of the oscillator's mirrors, supply noise and the comparators' overdriven decision, and was made at one operating point of each block.
+
+Model
+-----
+
+model/azotick.va is a Verilog-A model under OpenVAF with the ports of the top level. It integrates phase on an internal node at the rate f(T, VDD) and shapes OUT from it without events. The threshold window, the ramp slope of the capacitor and the comparator delay enter as cubics in temperature with a linear supply term, fitted to block runs on the extracted core at the same corner.
+
+In the model bench runs of ``make sweep`` the model and the transistors, each trimmed at 0 and 100 °C, agree within 0.035 °C at tt, 0.026 °C at slow_cold and 0.033 °C at fast_hot at nine temperatures from -25 to 105 °C, against the specification's 0.5 °C (row model_agreement at tt in CI, README). The untrimmed model frequency lies 0.8 to 1.0 % above the transistors' at those temperatures, which the trim removes.
+
+The 1 °C sweeps from -25 to 105 °C and the supply sweeps from 1.62 to 3.6 V in model/sweep were made by ``make sweep`` on commit 109ed39, with the model bench at each corner (model/sweep/record.txt). Their worst trimmed errors are 0.102 °C at tt and 0.222 °C at slow_cold, both at -25 °C, and 0.165 °C at fast_hot at 66 °C. At fast_hot the worst error falls between the transistor runs at 50 and 75 °C. The model's error at 75 °C is 0.014 °C smaller than at 66 °C, so the 25 °C grid of the trim bench can read the worst error slightly low.
+
+The model does not reproduce the supply dependence. Its linear supply terms, fitted to block runs at 1.62 and 3.6 V, raise the frequency by at most 42 ppm at 3.6 V, where the transistor runs lower it by up to 263 ppm. Both are below 0.1 °C of reading, and the supply figures of this datasheet come from the transistor runs.
+
+Layout
+------
+
+.. figure:: core_layout.png
+   :alt: layout of the drawn core
+   :width: 50 %
+
+   The drawn core (ptat, vref, both amplifiers and the bias bank), 0.091 mm².
+
+The core is drawn by layout/core.py as one cell. It holds the npn13G2 units in two common-centroid arrays with a ring of dummies and the rppd resistors as one column of straight segments, with R2a and R2b interleaved around R1. In the core configuration of the same CI run it passed DRC with no violation, matched LVS (151 devices and 10 ports), and met the reference window at the three corners, LU.b (11.5 µm against 20 µm) and the wide-line spacing rules. The oscillator, the comparators, the latch and the output buffer are not drawn yet.
+
+Caveats
+-------
+
+The 8x units of the PTAT pair run at about 6 nA each, with Vbe near 0.53 V. That is below the current range in which the kit's npn13G2 model was fitted, so the curvature of Vbe there is an extrapolation of the model. The bow that the reference coefficient cancels, and with it the trimmed error, rests on that curvature. The two-point trim removes offset and gain but not a bow, so silicon with a different curvature will show a larger trimmed error until R2a and R2b are retuned.
+
+The reading depends on VDDD, because the comparator gain stages, the latch and the switch drivers run from it. With the trim at VDDD 1.08 V and the reading at 1.32 V, the reading at 27 °C moves by 0.17 °C at tt, 0.24 °C at slow_cold and 0.11 °C at fast_hot (vddd_shift). That is about 1 °C per volt of VDDD at slow_cold, so VDDD should be the same at trim and in use and be held within its regulation.
+
+Only the core is drawn and extracted. The capacitor, comparators, latch and buffer are schematic netlists with estimated wire loads, and the core's extraction holds no wire resistance. The frequency will move when they are drawn, which the trim absorbs, and the trimmed error must be checked again then.
+
+The mismatch figures of CI rest on ten fixed-seed samples for the trimmed error and thirty for the frequency spread. The record of 200 samples (records/spread.txt) gives a spread of 3.79 % with a 95 % upper bound of 4.13 %, above the 3.31 % of the thirty samples and below the specification's 5 %. In the same record the comparator delay takes 2.4 to 9.2 % of the period (5.997 % without mismatch), as the comparators' offsets move their delays. A fixed share is removed by the trim, and the trimmed error under mismatch is judged by trim_error_mismatch. The record of trimmed errors over about 150 samples has not been run yet (records/README.rst).
+
+The supply figures are near the resolution of the runs. Periods that pass under different solver fallbacks agree within about 50 ppm, and the neighbour slope resolves about 0.05 °C/V between 3.3 and 3.6 V (README, Simulation cost).
+
+Power at tt is 8.10 µW, which meets the specification's 16 µW but misses its 8 µW stretch figure.

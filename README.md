@@ -138,6 +138,20 @@ Of the 431 ngspice runs of the CI run, 9 whole-circuit decks fell back after the
 
 The neighbour slope of the supply bench resolves about 0.05 °C/V between 3.3 and 3.6 V, because the settled check accepts a period within 20 ppm and runs that pass under different fallbacks agree within about 50 ppm. The tt figure moved from 0.126 °C/V in the earlier CI run of 8570b32 to 0.085 °C/V here because its -25 °C, 3.6 V point came from a trapezoidal fallback there and from the deck as written here, 43 ppm apart. The trimmed residuals of the mismatch samples moved by up to 0.015 °C between the two runs for the same reason.
 
+## Model
+
+model/azotick.va is the behavioural model of the sensor for OpenVAF, with the ports of the top level (VDD, VDDD, VSS, OUT). It integrates phase on an internal node at f = 1/(2·ΔV/S + 4·t_d) and shapes OUT from the phase with finite edges, without events. ΔV is VH - VL, S the mean ramp slope of the capacitor (I_osc/C) and t_d the mean comparator delay. Each is a cubic in temperature about 27 °C, with a linear relative term in VDD.
+
+The model bench (azotick.model, row model_agreement) fits the three terms to block runs on the extracted core at the corner it runs: ΔV from the core's operating point under its loads, and S and t_d from one capacitor cycle of the oscillator after the first, at -25, -10, 0, 20, 40, 60, 80, 100 and 105 °C, with two more runs at 27 °C at 1.62 and 3.6 V for the supply terms. It compiles the model with OpenVAF, runs it in ngspice at the nine temperatures, runs the whole transistor circuit at the same temperatures from its operating point, trims both at 0 and 100 °C and prints the largest difference between the two residual curves. The fitted terms are printed as figures too, and the row model_dv_tc holds the coefficient of VH - VL at tt.
+
+| Corner | Residual gap (°C) | ΔV at 27 °C (mV) | its coefficient (ppm/K) | S at 27 °C (V/ms) | its coefficient (ppm/K) | t_d at 27 °C (ns) | its coefficient (ppm/K) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.0353 | 299.14 | -45.2 | 64.63 | 3109 | 148.97 | -2081 |
+| slow_cold | 0.0257 | 300.72 | -26.6 | 53.47 | 3111 | 186.55 | -1963 |
+| fast_hot | 0.0328 | 298.10 | -60.5 | 79.58 | 3108 | 116.50 | -2207 |
+
+These come from the model bench runs of `make sweep` at 109ed39 (model/sweep/record.txt), on the extracted core. `make sweep` then runs the compiled model over 1 °C steps from -25 to 105 °C at each corner and from 1.62 to 3.6 V in 0.1 V steps at -25, 27 and 105 °C, and writes model/sweep/temperature_CORNER.csv and supply_CORNER.csv. The model runs 0.8 to 1.0 % faster than the transistors at every temperature, an offset that the trim removes. Its supply terms are fitted to block runs that miss part of the circuit's supply dependence: the model's frequency rises by up to 42 ppm from 1.8 to 3.6 V where the transistors' falls by up to 263 ppm, less than 0.1 °C of reading, so supply figures are taken from the transistors.
+
 ## Layout
 
 layout/core.py draws the core with klayout.db as one cell (0.091 mm²): the kit's npn13G2 cell in two common-centroid arrays with a ring of dummies, IHP PCells for the MOS, rppd and cmim devices, and the resistors as straight rppd segments joined by metal in one column beside the other bands, with R2a and R2b interleaved around R1. Mirrors are interdigitated with dummies and each amplifier input pair is a cross-quad. Substrate ties keep every N+ area within 20 µm. doc/core_layout.png shows it. The GDS is built by `make layout` and is not committed.
@@ -146,11 +160,13 @@ signoff/core.toml signs off the drawn core alone: DRC, LVS, the reference window
 
 ## Use
 
-The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending, with its reason.
+The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository, together with ngspice and OpenVAF; .ci/run installs pytest and numpy with pip. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending, with its reason.
 
 | Command | What it does |
 |---|---|
-| `make` | runs the whole sensor at tt through the trim bench and prints the frequency and the trimmed residual at each temperature |
+| `make sweep` (also `make`) | the model bench at each corner through signoff, then the compiled model over temperature and supply; writes model/sweep/ |
+| `make record-spread`, `make record-trim`, `make record-supply` | outside CI: 200 mismatch samples of the untrimmed frequency, trimmed errors of about 150 samples (an hour of 8 cores with RECORD_JOBS=8), and the supply bench at every corner; summaries in records/ (records/README.rst) |
+| `python3 tools/plots.py build/signoff/azotick/spec` | outside CI: the datasheet's plots (doc/*.png) from a sign-off run and the model sweeps; needs matplotlib (`python3 -m pip install matplotlib`) |
 | `make layout` | draws the core (build/layout/core.gds) with the python of the signoff tools, which has klayout |
 | `make test` | the test command: pytest on the measurement code, then the layout, then `signoff run` on each configuration in signoff/, whole |
 | `bash .ci/run` | installs what it uses, runs `make test` and prints signoff/pending |
@@ -162,4 +178,4 @@ Every whole-circuit bench except the start-up bench starts from the core's opera
 
 ## Documents
 
-doc/design_review.rst holds the reviews of the plan and of the first circuit, with the test or run that covers each finding, and doc/design_notes.rst holds each design failure met so far with its cause and fix, and the crossing runs.
+doc/datasheet.rst is the datasheet for integrators, with its plots in doc/ (made by tools/plots.py). doc/design_review.rst holds the reviews of the plan and of the first circuit, with the test or run that covers each finding, and doc/design_notes.rst holds each design failure met so far with its cause and fix, and the crossing runs.
