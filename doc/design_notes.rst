@@ -314,7 +314,7 @@ The model runs about 0.8 % faster than the transistors at every temperature (tt:
 
 The supply terms come from block runs at 27 °C at 1.62 and 3.6 V (ΔV -90 ppm/V, S -168 ppm/V, t_d -1376 ppm/V at tt), which together raise the model's frequency by 9 to 42 ppm from 1.8 to 3.6 V, while the transistors' falls by up to 263 ppm (supply bench). The block runs miss part of the circuit's supply dependence, and where it lies was not found. The error is under 0.1 °C of reading, so the datasheet takes supply figures from the transistors.
 
-The row model_dv_tc holds the fitted coefficient of VH - VL at tt between -145 and 55 ppm/K. The first circuit's trimmed bow moved by about 0.0026 °C per ppm/K of the reference (0.96 °C at -390 ppm/K, 0.09 °C at -47 ppm/K), so the window keeps that part of the error within about 0.26 °C of its tuned value. The planted fault tests/faults/short_ctat_resistors.patch shortens R2 and R3 from 5840 to 4840 µm in the schematic and the layout script, which moves the coefficient to about -320 ppm/K (core runs on the schematic at -25, 27 and 105 °C, outside CI: ΔV 340.2, 334.9 and 326.1 mV) while VH stays in its window (0.65 to 0.68 V).
+The row model_dv_tc holds the fitted coefficient of VH - VL at tt between -145 and 55 ppm/K. The first circuit's trimmed bow moved by about 0.0026 °C per ppm/K of the reference (0.96 °C at -390 ppm/K, 0.09 °C at -47 ppm/K), so the window keeps that part of the error within about 0.26 °C of its tuned value. The planted fault tests/faults/short_ctat_resistors.patch shortens R2 and R3 from 5840 to 4840 µm in the schematic and the layout script, which moves the coefficient to about -320 ppm/K (core runs on the schematic at -25, 27 and 105 °C, outside CI: ΔV 340.2, 334.9 and 326.1 mV) while VH stays in its window (0.65 to 0.68 V). In the fault run of `signoff run --release` on 109ed39 the model bench fitted -320.4 ppm/K, so model_dv_tc failed and the fault was caught. The same run's transistors at tt gave a trimmed error of 0.75 °C at -25 °C and -0.69 °C at 60 °C, inside the 2 °C of trim_error, so no transistor row would have caught the slip, and the model still agreed with them within 0.024 °C.
 
 Period jitter
 -------------

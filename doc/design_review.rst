@@ -21,7 +21,7 @@ Serious findings
    * - S2
      - On a 0.15 to 0.2 µA tail the comparator delay is 0.25 to 0.38 µs and enters the period four times (9 to 15 % of it). With a trip point that follows VDD this alone gives 1.2 to 8 °C/V, and with PTAT tails the delay scales near T^-1/2.
      - 0.5 µA tails, trip point set on VDDD, 4 t_d at most 7 % of the period, C of about 4.7 pF, the delay counted in the trim budget.
-     - Rows supply_sensitivity and comparator_delay. The model's delay fit is not built yet.
+     - Rows supply_sensitivity and comparator_delay. The model bench fits the mean comparator delay as a cubic in temperature at each corner it runs (148.97 ns at 27 °C, -2081 ppm/K at tt).
    * - S3
      - A latch, switch drivers and a buffer on VDD = 3.6 V put 3.6 V on gates, above the 3.3 V that the hv MOS allow.
      - Everything that switches runs on VDDD (1.08 to 1.32 V).
@@ -57,7 +57,7 @@ Minor findings
    * - M2
      - The reference resistors of the plan gave VH = 0.589 V at -240 ppm/K rather than 0.60 V at -500 ppm/K. The flat point is near -270 ppm/K for rppd alone and near -400 ppm/K with the comparator delay.
      - R2 and R1 recomputed with the kit's Vbe, tuning started near -400 ppm/K. On the whole circuit the residual at -390 ppm/K was 0.96 °C, and the flat point came out near -50 ppm/K, so R2 was lengthened to give -47 ppm/K (0.08 °C at tt).
-     - Row trim_error at every corner. The model bench's reference run is not built yet.
+     - Row trim_error at every corner. The model bench fits VH - VL from the core's operating point at nine temperatures, and row model_dv_tc holds its coefficient at tt (-45.2 ppm/K), with a planted fault that moves it.
    * - M3
      - The oscillator current was undercounted (0.65 to 0.75 µA, not 0.30 µA), and the comparator tails raise the total.
      - Power budget restated at 7.7 µW.
@@ -210,13 +210,13 @@ The landed first circuit was read device by device and run outside CI on the sch
    * - C5
      - The whole circuit's operating point did not converge, so every run paid a 110 µs ramp and CI took 40 to 47 minutes on 8 cores.
      - serious
-     - The core is settled alone and the whole circuit starts from .ic on every core node, the capacitor and the latch. The resistor column of the drawn core cut the cost of a run on the extracted core from 127 s to 44 s at tt. Every ngspice run uses one solver thread. The KLU solver, a 200 ns step ceiling in the oscillation deck, a discharge-first start and run lengths guessed from the run before brought a run at tt to 23.5 s and CI to 120.8 CPU-minutes in 18.4 minutes on 8 cores.
+     - The core is settled alone and the whole circuit starts from .ic on every core node, the capacitor and the latch. The resistor column of the drawn core cut the cost of a run on the extracted core from 127 s to 44 s at tt. Every ngspice run uses one solver thread. The KLU solver, a 200 ns step ceiling in the oscillation deck, a discharge-first start and run lengths guessed from the run before brought a run at tt to 23.5 s and CI to 120.8 CPU-minutes in 18.4 minutes on 8 cores, and to 139.3 CPU-minutes in 26.0 minutes with the model bench and its fault.
      - The CI duration, its CPU time and the cost of one run are in the README.
    * - C6
      - A single period cannot resolve 0.1 °C, because the period jitter from the comparators and the reference is 3 to 7 ns at 27 °C against 3.3 ns for 0.1 °C.
      - minor
-     - The counter must average tens of periods. The datasheet is not written yet.
-     - Pending under datasheet.
+     - The datasheet gives the estimate from .noise: 14.8 ns of white period jitter at 27 °C, and with the flicker of the reference and the charge current about 20,000 periods for 0.1 °C (0.13 °C over 1,000). A threshold error lengthens both ramps, which the plan's figure left out.
+     - Datasheet, period jitter section; design notes.
    * - C7
      - With VDDD 10 µs after VDD at tt, OUT gave four pulses 0.1 µs wide while VH was below 0.03 V.
      - serious
