@@ -483,7 +483,7 @@ The reading depends on VDDD, because the comparator gain stages, the latch and t
 
 Only the core is drawn and extracted. The capacitor, comparators, latch and buffer are schematic netlists with estimated wire loads, and the core's extraction holds no wire resistance. The frequency will move when they are drawn, which the trim absorbs, and the trimmed error must be checked again then.
 
-The mismatch figures of CI rest on ten fixed-seed samples for the trimmed error and thirty for the frequency spread. The record of 200 samples (records/spread.txt) gives a spread of 3.79 % with a 95 % upper bound of 4.13 %, above the 3.31 % of the thirty samples and below the specification's 5 %. In the same record the comparator delay takes 2.4 to 9.2 % of the period (5.997 % without mismatch), as the comparators' offsets move their delays. A fixed share is removed by the trim, and the trimmed error under mismatch is judged by trim_error_mismatch. The record of trimmed errors over about 150 samples has not been run yet (records/README.rst).
+The mismatch figures of CI rest on ten fixed-seed samples for the trimmed error and thirty for the frequency spread. The record of 200 samples (records/spread.txt) gives a spread of 3.79 % with a 95 % upper bound of 4.13 %, above the 3.31 % of the thirty samples and below the specification's 5 %. In the same record the comparator delay takes 2.4 to 9.2 % of the period (5.997 % without mismatch), as the comparators' offsets move their delays. A fixed share is removed by the trim, and the trimmed error under mismatch is judged by trim_error_mismatch. The record of trimmed errors over 60 samples (records/trim.txt) gives a worst error of 0.724 °C and a mean worst of 0.261 °C, with no sample above 1 °C.
 
 The supply figures are near the resolution of the runs. Periods that pass under different solver fallbacks agree within about 50 ppm, and the neighbour slope resolves about 0.05 °C/V between 3.3 and 3.6 V (README, Simulation cost).
 

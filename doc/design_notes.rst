@@ -326,4 +326,4 @@ Frequency spread by block
 
 The kit's mismatch draws can be switched off device by device with the instance parameter mm_ok = 0, which left MOS and npn13G2 at their nominal figures in single-device runs with two seeds. With mismatch in one block at a time (12 samples a block, whole circuit at tt, 27 °C on the extracted core, outside CI, about 21 % sampling error on each figure) the untrimmed spread is 1.88 % from ptat, 1.96 % from vref, 0.80 % from the bias bank, 1.21 % from the comparators and 0.86 % from the rest of relaxosc. In quadrature that is 3.20 %, against 3.31 % in CI from 30 samples. The comparators take almost twice their 0.7 % budget, and a hand calculation from the kit's coefficients puts most of it in their 1.5/4 µm NMOS mirror. The record of 200 samples (records/spread.txt) gives 3.79 %, with a 95 % upper bound of 4.13 %, so the 30 samples of CI read low. Twice the area in the comparators' mirror and input pair at the same W/L would lower it only to about 3.69 %, because ptat and vref hold most of the spread, and the budget needs larger npn arrays in the drawn core. No change was made, and the budget stays open in signoff/pending.
 
-In the same 200-sample record the comparator delay takes 2.4 to 9.2 % of the period (4·t_d), against 5.997 % without mismatch, and 49 samples lie above the 7 % budget that comparator_delay_share holds at the corners. A share that does not change with temperature is removed by the trim, and trim_error_mismatch judges what is left on ten samples (0.62 °C at most). Whether the high-share samples have a larger trimmed error is for the trimmed record of about 150 samples, which has not been run yet.
+In the same 200-sample record the comparator delay takes 2.4 to 9.2 % of the period (4·t_d), against 5.997 % without mismatch, and 49 samples lie above the 7 % budget that comparator_delay_share holds at the corners. A share that does not change with temperature is removed by the trim, and trim_error_mismatch judges what is left on ten samples (0.62 °C at most). The trimmed record of 60 samples (records/trim.txt, other seeds of the same kind) has no sample above 1 °C, its worst at 0.724 °C.
