@@ -197,20 +197,20 @@ def ppm_from_reference(points):
     return supplies, [1e6 * (frequency / reference - 1) for frequency in frequencies]
 
 
-def trim_table(run, corner):
-    path = Path(run) / "trim" / corner / "command.log"
+def bench_table(run, bench, corner, parse):
+    path = Path(run) / bench / corner / "command.log"
     try:
-        return parse_trim(read_text(path))
+        return parse(read_text(path))
     except PlotError as error:
         raise PlotError(f"{path}: {error}") from None
+
+
+def trim_table(run, corner):
+    return bench_table(run, "trim", corner, parse_trim)
 
 
 def supply_table(run, corner):
-    path = Path(run) / "supply" / corner / "command.log"
-    try:
-        return parse_supply(read_text(path))
-    except PlotError as error:
-        raise PlotError(f"{path}: {error}") from None
+    return bench_table(run, "supply", corner, parse_supply)
 
 
 def figure(columns=1):
