@@ -110,6 +110,9 @@ Whole circuit
    * - The next CI run still took 262.6 CPU-minutes, with whole-circuit runs of 5.5 periods at tt and 6.8 at fast_hot
      - Every run lasted 4.4 periods of the slow corner, although the settled check needs the first rising edge and three whole periods after it, which came at 4.02 periods. Of about 1,000 time steps a period, 900 fall in five clusters of sub-nanosecond steps at the comparator and latch edges, so the cost per step (the sparse solver on the extracted matrix) and the count of periods set the run time. The core's settle ran a 200 µs pseudo-transient in 100 ns steps (6.6 s).
      - Four changes, each measured outside CI on decks from that run's folders: the KLU solver (osc run at tt, 27 °C: 39.1 s to 29.6 s, period within 1 ppm; the slow_cold start-up deck: 254 s to 43 s, settle_us within 0.001 µs), a 200 ns step ceiling in the oscillation deck (-7 %, period +3 ppm), the core's settle in 1 µs steps (2.7 s, VH and VL the same to seven digits), and a discharge-first start, so the first rising edge comes at 0.515 periods. Each run's length is now guessed from the run before it in the same bench (the period scaled by T^0.85 toward a hotter run, one more edge where the last two compared periods still differed by more than 10 ppm), and the first run of a bench expects the slow corner's period. A run that falls short is made again at the full length. The start-up deck keeps 50 ns, because with 200 ns the start-up runs at slow_cold collapsed at npn13G2 x283 near 134 µs in every fallback in the CI run of 7c22a9b (122.1 CPU-minutes in 18.4 minutes, red for that reason alone). The CI run of dcbc8cc, with the start-up deck back at 50 ns, was green in 18.4 minutes with 120.8 CPU-minutes, and its figures agree with the run before within the settled check's 20 ppm (README). Tried and not kept: chgtol = 1e-15 (-31 % CPU, residuals within 0.003 °C, but the run at -25 °C collapsed in both tries), reltol = 1e-4 (collapsed at 30 µs) and chgtol = 1e-14 (collapsed at once). Measured and left: the 50 dummy npn13G2 units of the extracted core cost 17 % of a run (32.4 s against 39.1 s with the dummies taken out of a copy of the netlist), and they stay, because the arrays need their dummy ring.
+   * - In the CI run of 7c22a9b the start-up runs at slow_cold failed in every fallback, and the step-limited fallback ran the deck unchanged
+     - The 200 ns step ceiling, tried in the start-up deck too, let the time step collapse at npn13G2 x283 near 134 µs. The step fallback matched only a .tran whose length is one token, so it left the start-up deck's expression ({tstop + abs(vddd_delay)}) without its 20 ns limit and silently repeated the run.
+     - The start-up deck is back at 50 ns, which passed the same deck in 43 s with KLU (settle_us 83.666 µs as before). The step fallback now limits a length given as an expression and fails on a deck with no such .tran line, with pytest cases for both.
 
 Crossing runs
 -------------
