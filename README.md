@@ -55,7 +55,7 @@ Each block is one hand-written SPICE subcircuit under cells/, on the kit's sg13_
 
 ## Results
 
-The figures below come from the CI run of .ci/run on a clean clone of commit 46a2ee4, on 2026-12-25, with signoff 1.6c, with an empty HOME on this machine (8 cores). CI was green: the sensor's configuration ended in SIGNOFF OPEN, with every unmet row listed in signoff/pending, and the core's configuration in SIGNOFF PASS. Later commits change documents, signoff/pending and the records only. Every figure that the earlier run of dcbc8cc also made is the same to the last digit. Every bench simulated the extracted netlist of the drawn core together with the SPICE netlists of comparator, srlatch and outbuf and the project's relaxosc and azotick, so the trim rows and every other row of the sensor are figures of the extracted core. signoff words each row "on the schematic" because comparator, srlatch and outbuf have no layout.
+The figures below come from the CI run of .ci/run on a clean clone of commit 46a2ee4, on 2026-12-25, with signoff 1.6c, with an empty HOME on this machine (8 cores). CI was green: the sensor's configuration ended in SIGNOFF OPEN, with every unmet row listed in signoff/pending, and the core's configuration in SIGNOFF PASS. Later commits change documents, signoff/pending, the records and the plot script only, and the CI run of c0577d3 reproduced every figure. Every figure that the earlier run of dcbc8cc also made is the same to the last digit. Every bench simulated the extracted netlist of the drawn core together with the SPICE netlists of comparator, srlatch and outbuf and the project's relaxosc and azotick, so the trim rows and every other row of the sensor are figures of the extracted core. signoff words each row "on the schematic" because comparator, srlatch and outbuf have no layout.
 
 The extracted core was seen in the run as follows. Each bench folder holds cells.spice, the netlist that signoff hands the bench, with one subcircuit core: 284 devices named X0 to X283 and 1,433 extracted capacitors. The decks include only cells/relaxosc.spice and cells/azotick.spice, so no second core is defined, and the headroom bench's log names each core device by its extracted and its schematic name (xdut.xcore.x0 = xdut.xcore.xvref.xm1).
 
