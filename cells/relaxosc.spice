@@ -42,7 +42,12 @@ xm17 vc_side discharge sink VSS sg13_hv_nmos w=3u l=0.45u ng=1 as=0.87p ad=0.87p
 xm18 dummy_side charge sink VSS sg13_hv_nmos w=3u l=0.45u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
 xm19 vc ncasc vc_side VSS sg13_hv_nmos w=24u l=1u ng=1 as=6.96p ad=6.96p ps=48.58u pd=48.58u
 xm20 dummy ncasc dummy_side VSS sg13_hv_nmos w=24u l=1u ng=1 as=6.96p ad=6.96p ps=48.58u pd=48.58u
-xm21 dummy dummy VDD VDD sg13_hv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+
+* dummy load
+* the dummy leg draws the sink's 0.6 ua from vddd, not vdd, which saves 0.2 uw at 1.8 v
+* a grounded gate keeps the dummy within a few tens of mv of vddd, because a diode there left the
+* cascode only 6 mv of headroom at 1.08 v and -25 c
+xm21 dummy VSS VDDD VDDD sg13_hv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 
 * sink cascode bias
 * wide cascodes and a long diode leave about 0.2 v on the sink legs, so vc can fall to 0.28 v

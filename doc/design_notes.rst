@@ -223,6 +223,9 @@ Oscillator and comparators
    * - The headroom bench left out the discharge cascodes (relaxosc xm19 and xm20) and the reference's top1 cascode (vref xm2) as current limits of a logic stage
      - The rule meant for the hold's release limit, a source whose net feeds only a detector stage, took any MOS whose net was shared with switches alone, and the cascodes sit on the drains of the steering switches.
      - Only a net shared with nothing but a stage that drives switches marks a current limit, and a pytest case holds a cascode above a steering switch. The bench then judges xm19 at +14.9 mV at slow_cold and -69.7 mV at fast_hot (signoff sim of the headroom bench outside CI, extracted core); see Saturation below.
+   * - The dummy cascode xm20 kept only 6.5 mV of saturation margin at slow_cold, 1.08 V VDDD, after the dummy leg was moved from VDD to VDDD for the power stretch
+     - The dummy load was a PMOS diode, which set the dummy node a threshold under VDDD, about 0.4 V when slow and cold.
+     - The dummy PMOS has its gate on VSS, so the node sits a few tens of mV under VDDD and xm20 keeps 790 mV (headroom bench at slow_cold, extracted core, outside CI).
 
 Saturation
 ----------
@@ -330,3 +333,8 @@ Frequency spread by block
 The kit's mismatch draws can be switched off device by device with the instance parameter mm_ok = 0, which left MOS and npn13G2 at their nominal figures in single-device runs with two seeds. With mismatch in one block at a time (12 samples a block, whole circuit at tt, 27 °C on the extracted core, outside CI, about 21 % sampling error on each figure) the untrimmed spread is 1.88 % from ptat, 1.96 % from vref, 0.80 % from the bias bank, 1.21 % from the comparators and 0.86 % from the rest of relaxosc. In quadrature that is 3.20 %, against 3.31 % in CI from 30 samples. The comparators take almost twice their 0.7 % budget, and a hand calculation from the kit's coefficients puts most of it in their 1.5/4 µm NMOS mirror. The record of 200 samples (records/spread.txt) gives 3.79 %, with a 95 % upper bound of 4.13 %, so the 30 samples of CI read low. Twice the area in the comparators' mirror and input pair at the same W/L would lower it only to about 3.69 %, because ptat and vref hold most of the spread, and the budget needs larger npn arrays in the drawn core. No change was made, and the budget stays open in signoff/pending.
 
 In the same 200-sample record the comparator delay takes 2.4 to 9.2 % of the period (4·t_d), against 5.997 % without mismatch, and 49 samples lie above the 7 % budget that comparator_delay_share holds at the corners. A share that does not change with temperature is removed by the trim, and trim_error_mismatch judges what is left on ten samples (0.62 °C at most). The trimmed record of 60 samples (records/trim.txt, other seeds of the same kind) has no sample above 1 °C, its worst at 0.724 °C.
+
+Power
+-----
+
+The first circuit drew 8.103 µW at tt, 1.8 V, 27 °C (CI runs of 46a2ee4 and c0577d3), above the 8 µW stretch row. Of the 4.5 µA drawn from VDD, the sink's 0.6 µA flowed through the dummy leg for the whole charge half of each period, 0.3 µA on average, although nothing on VDD needs it there. The dummy load now hangs from VDDD, so that half of the sink current costs 1.2 V instead of 1.8 V. The power bench gives 7.918 µW (signoff sim at tt outside CI, extracted core), with the frequency at 27 °C moved from 100.640 to 100.634 kHz and vddd_shift at slow_cold from 0.243 to 0.229 °C. With VDDD absent the steering switches are open, so the dummy leg draws nothing. The reference-ready hold draws 15 nA from VDDD (18 nW) and was left as it is.
