@@ -226,6 +226,9 @@ Oscillator and comparators
    * - The dummy cascode xm20 kept only 6.5 mV of saturation margin at slow_cold, 1.08 V VDDD, after the dummy leg was moved from VDD to VDDD for the power stretch
      - The dummy load was a PMOS diode, which set the dummy node a threshold under VDDD, about 0.4 V when slow and cold.
      - The dummy PMOS has its gate on VSS, so the node sits a few tens of mV under VDDD and xm20 keeps 790 mV (headroom bench at slow_cold, extracted core, outside CI).
+   * - After the sink units grew to 10/40 µm, the supply bench at tt, 105 °C, 1.8 V gave no figure: its periods still differed by 31 ppm at the fifth rising edge, the most that a run holds (make record-supply on 94cac1f)
+     - The core's settle deck, from which every whole-circuit run takes its start, still loaded IDIS with a 5/20 µm replica, so IDIS started a few mV from its value under the 10/40 µm one. The sink's 2,800 µm² gate bank then drifted to it over several periods, and each period came about five times closer to the settled one than the one before.
+     - The IDIS load of the settle, core, loop and noise decks is the 10/40 µm replica.
 
 Saturation
 ----------
@@ -330,7 +333,64 @@ ngspice's devices are silent in transient, so the jitter is an estimate from .no
 Frequency spread by block
 -------------------------
 
-The kit's mismatch draws can be switched off device by device with the instance parameter mm_ok = 0, which left MOS and npn13G2 at their nominal figures in single-device runs with two seeds. With mismatch in one block at a time (12 samples a block, whole circuit at tt, 27 °C on the extracted core, outside CI, about 21 % sampling error on each figure) the untrimmed spread is 1.88 % from ptat, 1.96 % from vref, 0.80 % from the bias bank, 1.21 % from the comparators and 0.86 % from the rest of relaxosc. In quadrature that is 3.20 %, against 3.31 % in CI from 30 samples. The comparators take almost twice their 0.7 % budget, and a hand calculation from the kit's coefficients puts most of it in their 1.5/4 µm NMOS mirror. The record of 200 samples (records/spread.txt) gives 3.79 %, with a 95 % upper bound of 4.13 %, so the 30 samples of CI read low. Twice the area in the comparators' mirror and input pair at the same W/L would lower it only to about 3.69 %, because ptat and vref hold most of the spread, and the budget needs larger npn arrays in the drawn core. No change was made, and the budget stays open in signoff/pending.
+The kit's mismatch draws can be switched off device by device with the instance parameter mm_ok = 0, which left MOS and npn13G2 at their nominal figures in single-device runs with two seeds. With mismatch in one block at a time (12 samples a block, whole circuit at tt, 27 °C on the extracted core of 46a2ee4, outside CI, about 21 % sampling error on each figure) the untrimmed spread was 1.88 % from ptat, 1.96 % from vref, 0.80 % from the bias bank, 1.21 % from the comparators and 0.86 % from the rest of relaxosc. The record of 200 samples of that circuit gave 3.79 %, against the plan's budget of 3.2 %.
+
+The core's share was then split further with its operating point alone. The core is settled under its loads as in the whole-circuit runs, and the frequency is taken as proportional to 1/(ΔV·(1/(3·I_CHG) + 1/(6·I_DIS − 3·I_CHG))), which holds the oscillator's mirror ratios at their nominal values. The runs were made outside CI on the schematic at tt, 27 °C, with 100 seeds for each group (about 7 % sampling error).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Mismatch in
+     - First circuit
+     - 4× area on every mirror and amplifier MOS
+     - Kept sizes
+   * - whole core
+     - 3.38 %
+     - 2.72 %
+     - 2.85 %
+   * - ptat npn13G2 array (4:32)
+     - 1.88 %
+     - 
+     - 
+   * - vref npn13G2 array (2:16)
+     - 1.85 %
+     - 
+     - 
+   * - ptat amplifier
+     - 1.39 %
+     - 0.69 %
+     - 
+   * - ptat mirror and resistors
+     - 0.92 %
+     - 0.46 %
+     - 0.46 %
+   * - vref amplifier
+     - 0.94 %
+     - 0.46 %
+     - 
+   * - vref mirror, bias and start-up
+     - 1.34 %
+     - 0.66 %
+     - 
+   * - vref resistors
+     - 0.09 %
+     - 
+     - 
+   * - bias bank
+     - 1.11 %
+     - 0.55 %
+     - 0.58 %
+
+The two npn13G2 arrays hold the largest shares, because the kit draws the area of every npn13G2 instance with a 10 % sigma whatever its size, so only more units lower them. The 50 dummy units of the drawn arrays already cost 17 % of a whole-circuit run (CI cost row above), and twice the active units would take CI past its 150 CPU-minutes. The amplifiers' shares come mostly from their PMOS mirror loads, whose offset outweighs the weak-inversion pairs', and the bias bank's from its PMOS copies of the PTAT unit rather than from its NMOS sinks (4× area on the sinks alone left 1.09 %).
+
+Three attempts were made on the other blocks, each measured outside CI:
+
+1. Comparators, schematic, whole circuit at tt, 27 °C with mismatch in the comparators only (30 seeds each). The first circuit gives 1.12 %. A 3/8 µm mirror (4× area) gives 0.73 %, but the mean delay share rises from 5.74 % to 7.49 %, above the 7 % of comparator_delay_share. A 3/8 µm mirror with a 16/3 µm pair gives 0.49 % at 8.58 %, and a 1.5/16 µm mirror 0.66 % at 7.96 %. A 1.5/8 µm mirror gives 0.75 % with delay shares of 6.58, 6.29 and 6.33 % at tt, slow_cold and fast_hot, but its higher gate voltage lifts the stage node, and the saturation row at slow_cold fell from -2.1 to -24.5 mV on xlow.xm4. None was kept, so the comparators stay at about 1.2 %, against their 0.7 % budget.
+2. Core, every mirror and amplifier MOS at 4× area and the same W/L (the table's middle column). The spread falls to 2.72 %, but pm_ptat drops from 57.2° to 36.7° at tt, below its 45°, because of the input capacitance of a 20/20 µm amplifier pair on the high-impedance top1 and top8 nodes. With the pair back at 10/10 µm the margin is 55.4°.
+3. Core at the kept sizes: amplifier loads 4/20 µm, ptat mirror 6/20 µm, vref mirror 8/15 µm and the bias bank's PMOS copies 3/20 µm, with their bias copies scaled alike; the amplifier pairs and the bank's NMOS sinks keep their sizes. The oscillator's sink units go from 5/20 to 10/40 µm, because with mismatch in relaxosc only (whole circuit, 12 to 14 seeds a variant) the sink gives 0.44 % where the first circuit gave 0.92 %, while 4× area on the charge source changed nothing (0.93 %). On the extracted core pm_ptat is 54.5°, 56.6° and 52.3° at tt, slow_cold and fast_hot and pm_ref 77.0° at tt and 76.5° at fast_hot, and the start-up at slow_cold takes 104 µs (84 µs before), 71.9 µs at ff, -25 °C, 1.62 V (57.4 µs before), all against 200 µs (signoff sim outside CI). The drawn core grows from 0.091 to 0.124 mm². In quadrature with the comparators' 1.2 % the estimate is 3.1 %.
+
+SPREAD_RECORD_RESULT
 
 In the same 200-sample record the comparator delay takes 2.4 to 9.2 % of the period (4·t_d), against 5.997 % without mismatch, and 49 samples lie above the 7 % budget that comparator_delay_share holds at the corners. A share that does not change with temperature is removed by the trim, and trim_error_mismatch judges what is left on ten samples (0.62 °C at most). The trimmed record of 60 samples (records/trim.txt, other seeds of the same kind) has no sample above 1 °C, its worst at 0.724 °C.
 

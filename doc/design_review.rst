@@ -225,8 +225,18 @@ The landed first circuit was read device by device and run outside CI on the sch
    * - C8
      - The saturation list left out the core's mirrors and bias bank and was judged at slow_cold only. The comparator delay was judged at tt only (208 ns at slow_cold). freq_spread was 4.19 % from 30 samples. The PTAT start-up stack draws 0.23 µA at 3.6 V, 105 °C. The library listed ptat and vref beside their child ota.
      - minor
-     - Saturation covers every current source, mirror and cascode of the core and the oscillator; a rule of the bench that still left out the discharge cascodes and a reference cascode was mended (design notes). The comparator delay is printed at every corner. The library lists the drawn core, comparator, srlatch and outbuf. The spread and the start-up current are left for the model's work.
+     - Saturation covers every current source, mirror and cascode of the core and the oscillator; a rule of the bench that still left out the discharge cascodes and a reference cascode was mended (design notes). The comparator delay is printed at every corner. The library lists the drawn core, comparator, srlatch and outbuf. The spread is taken up in C10. The start-up stack's current is left as it is, because the power row is judged at 1.8 V and 27 °C, where the whole sensor meets the 8 µW stretch row (C9).
      - Rows saturation, saturation_slow_cold_3v6 and saturation_fast_hot, which are unmet and pending with three recorded attempts (design notes, Saturation); rows comparator_delay_share and freq_spread.
+   * - C9
+     - The dummy leg of the sink moved from VDD to VDDD to meet the 8 µW stretch row. Cases worked through: VDDD at 1.08 V, slow and cold, where a diode-connected dummy load sat about 0.4 V above ground and left the dummy cascode xm20 6.5 mV of saturation margin; VDDD absent with VDD at 3.6 V; the 0.6 µA pulses on VDDD.
+     - minor
+     - The dummy PMOS has its gate on VSS, so the dummy node stays within a few tens of mV of VDDD and xm20 keeps 790 mV. With VDDD absent both steering switches are open and the leg draws nothing. The pulses are the sink's own current and do not change the capacitor's.
+     - Rows power and power_stretch at tt, saturation at both extreme corners (xm20 is judged as a cascode), oxide_vddd_off, vddd_shift and vddd_sequence.
+   * - C10
+     - The frequency spread was 3.79 % over 200 samples against the plan's 3.2 %. Enlarging the matched devices adds gate capacitance to the PTAT loop and to the reference's drive node, and the sink's gate bank slows IDIS at start-up.
+     - minor
+     - Larger amplifier loads, mirrors and bank copies in the drawn core and larger sink units in the oscillator, with the amplifier pairs kept at 10/10 µm because a 20/20 µm pair took pm_ptat to 36.7° (design notes, Frequency spread by block).
+     - Rows pm_ptat and pm_ref at every corner, startup and startup_crossing, freq_spread, and the spread record.
 
 The second review of the plan left three cases open, and they are answered as follows.
 
