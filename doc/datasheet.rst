@@ -413,9 +413,9 @@ Both methods take the frequency relative to the reference clock. A relative chan
 Period jitter and averaging
 ---------------------------
 
-ngspice's devices are silent in transient, so the period jitter is an estimate from .noise analyses at tt on the extracted core, not a transient figure. benches/noise_comparator.sp gives each comparator's input-referred noise at its trip point, biased from the core as in the oscillator, and benches/noise_reference.sp gives the noise of VH, VL, the window VH - VL and the charge current of the core under the oscillator's loads. azotick/noise.py turns the spectra into time. A threshold error moves the capacitor's turning point, so it lengthens both ramps of that cycle and counts twice, and a charge-current error changes the slope of both ramps.
+ngspice's devices are silent in transient, so the period jitter is an estimate from .noise analyses at tt on the extracted core, not a transient figure. The decks were run outside CI on the header and netlist of the spread record's nominal run (commit 8b94ff2). benches/noise_comparator.sp gives each comparator's input-referred noise at its trip point, biased from the core as in the oscillator, and benches/noise_reference.sp gives the noise of VH, VL, the window VH - VL and the charge current of the core under the oscillator's loads. azotick/noise.py turns the spectra into time. A threshold error moves the capacitor's turning point, so it lengthens both ramps of that cycle and counts twice, and a charge-current error changes the slope of both ramps.
 
-At 27 °C each comparator has 179 µV rms of input noise from 1 kHz to 1/(2·t_d) (3.3 MHz), the window carries 239 µV over the same band and 81 µV from 0.1 Hz to 1 kHz, and the charge current 1060 ppm from 1 kHz to 50 kHz and 420 ppm from 0.1 Hz to 1 kHz. One period of 0.1 °C is 3.07 ns at 27 °C (0.311 kHz/°C at 100.6 kHz).
+At 27 °C each comparator has 180 µV rms of input noise from 1 kHz to 1/(2·t_d) (3.3 MHz), the window carries 235 µV over the same band and 50 µV from 0.1 Hz to 1 kHz, and the charge current 1220 ppm from 1 kHz to 49 kHz and 356 ppm from 0.1 Hz to 1 kHz. One period of 0.1 °C is 3.24 ns at 27 °C (0.316 kHz/°C at 98.8 kHz).
 
 .. list-table::
    :header-rows: 1
@@ -426,31 +426,31 @@ At 27 °C each comparator has 179 µV rms of input noise from 1 kHz to 1/(2·t_d
      - 27 °C
      - 105 °C
    * - white period jitter, rms (flicker held flat below 10 kHz)
-     - 16.7 ns
-     - 14.8 ns
-     - 12.7 ns
+     - 17.0 ns
+     - 15.3 ns
+     - 13.1 ns
    * - 0.1 °C of period
-     - 4.38 ns
-     - 3.07 ns
-     - 2.01 ns
+     - 4.67 ns
+     - 3.24 ns
+     - 2.07 ns
    * - periods for 0.1 °C rms, white noise only
-     - 15
-     - 24
+     - 14
+     - 23
      - 40
    * - reading error over 100 periods, with flicker from 0.1 Hz
-     - 0.13 °C
-     - 0.16 °C
-     - 0.19 °C
+     - 0.10 °C
+     - 0.12 °C
+     - 0.15 °C
    * - reading error over 1,000 periods, with flicker
-     - 0.11 °C
-     - 0.13 °C
-     - 0.16 °C
+     - 0.081 °C
+     - 0.097 °C
+     - 0.116 °C
    * - reading error over 20,000 periods, with flicker
+     - 0.056 °C
+     - 0.068 °C
      - 0.082 °C
-     - 0.098 °C
-     - 0.119 °C
 
-A single period cannot resolve 0.1 °C. With white noise alone a reading of a few tens of periods would, but the flicker noise of the reference window and of the charge current does not average out, and with it the estimate reaches 0.1 °C at 27 °C only near 20,000 periods (0.2 s). A counter that averages 1,000 periods (10 ms) reads to about 0.13 °C rms at 27 °C. The figures beyond about 10,000 periods depend on the lowest simulated frequency (0.1 Hz) and are uncertain. The estimate treats its sources as independent, leaves out the noise of the oscillator's mirrors, supply noise and the comparators' overdriven decision, and was made at one operating point of each block.
+A single period cannot resolve 0.1 °C. With white noise alone a reading of a few tens of periods would, but the flicker noise of the reference window and of the charge current averages out slowly, and with it the estimate reaches 0.1 °C at 27 °C near 1,000 periods (10 ms), and at 105 °C near 5,000 (40 ms). A counter that averages 1,000 periods reads to about 0.1 °C rms at 27 °C. The figures beyond about 10,000 periods depend on the lowest simulated frequency (0.1 Hz) and are uncertain. The estimate treats its sources as independent, leaves out the noise of the oscillator's mirrors, supply noise and the comparators' overdriven decision, and was made at one operating point of each block.
 
 Model
 -----
@@ -470,7 +470,7 @@ Layout
    :alt: layout of the drawn core
    :width: 50 %
 
-   The drawn core (ptat, vref, both amplifiers and the bias bank), 0.091 mm².
+   The drawn core (ptat, vref, both amplifiers and the bias bank), 0.124 mm².
 
 The core is drawn by layout/core.py as one cell. It holds the npn13G2 units in two common-centroid arrays with a ring of dummies and the rppd resistors as one column of straight segments, with R2a and R2b interleaved around R1. In the core configuration of the same CI run it passed DRC with no violation, matched LVS (151 devices and 10 ports), and met the reference window at the three corners, LU.b (11.5 µm against 20 µm) and the wide-line spacing rules. The oscillator, the comparators, the latch and the output buffer are not drawn yet.
 
@@ -483,7 +483,7 @@ The reading depends on VDDD, because the comparator gain stages, the latch and t
 
 Only the core is drawn and extracted. The capacitor, comparators, latch and buffer are schematic netlists with estimated wire loads, and the core's extraction holds no wire resistance. The frequency will move when they are drawn, which the trim absorbs, and the trimmed error must be checked again then.
 
-The mismatch figures of CI rest on ten fixed-seed samples for the trimmed error and thirty for the frequency spread. The record of 200 samples (records/spread.txt) gives a spread of 3.79 % with a 95 % upper bound of 4.13 %, above the 3.31 % of the thirty samples and below the specification's 5 %. In the same record the comparator delay takes 2.4 to 9.2 % of the period (5.997 % without mismatch), as the comparators' offsets move their delays. A fixed share is removed by the trim, and the trimmed error under mismatch is judged by trim_error_mismatch. The record of trimmed errors over 60 samples (records/trim.txt) gives a worst error of 0.724 °C and a mean worst of 0.261 °C, with no sample above 1 °C.
+The mismatch figures of CI rest on ten fixed-seed samples for the trimmed error and thirty for the frequency spread. The record of 200 samples (records/spread.txt) gives a spread of 3.40 % with a 95 % upper bound of 3.71 %, below the specification's 5 % and above the design's budget of 3.2 %. In the same record the comparator delay takes 2.2 to 9.4 % of the period (5.98 % without mismatch), as the comparators' offsets move their delays. A fixed share is removed by the trim, and the trimmed error under mismatch is judged by trim_error_mismatch. The record of trimmed errors over 90 samples (records/trim.txt) gives a worst error of 0.713 °C and a mean worst of 0.214 °C, with no sample above 1 °C.
 
 The supply figures are near the resolution of the runs. Periods that pass under different solver fallbacks agree within about 50 ppm, and the neighbour slope resolves about 0.05 °C/V between 3.3 and 3.6 V (README, Simulation cost).
 

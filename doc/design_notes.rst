@@ -328,7 +328,7 @@ The row model_dv_tc holds the fitted coefficient of VH - VL at tt between -145 a
 Period jitter
 -------------
 
-ngspice's devices are silent in transient, so the jitter is an estimate from .noise at tt on the extracted core (benches/noise_comparator.sp and benches/noise_reference.sp, runs outside CI, converted by azotick/noise.py). Each comparator has 179 µV rms of input noise from 1 kHz to 3.3 MHz at 27 °C, the window VH - VL 239 µV over that band and 81 µV from 0.1 Hz to 1 kHz, and the charge current 1060 ppm from 1 kHz to 50 kHz and 420 ppm from 0.1 Hz to 1 kHz. rppd makes noise in .noise: one 862 kΩ segment gave 119.5 nV/√Hz, which is √(4kTR). A threshold error moves the capacitor's turning point and so lengthens both ramps of its cycle, which doubles the rule of one v_n/S a crossing. With flicker held flat below 10 kHz the period jitter is 14.8 ns rms at 27 °C (16.7 ns at -25 °C, 12.7 ns at 105 °C), so 24 periods would resolve 0.1 °C (3.07 ns of period). With the full spectra from 0.1 Hz the flicker of the window and of the charge current does not average out, and the reading error at 27 °C is 0.16 °C over 100 periods, 0.13 °C over 1,000 and 0.098 °C over 20,000. The plan expected 3 to 7 ns and tens of periods. The datasheet gives the estimate with its assumptions.
+ngspice's devices are silent in transient, so the jitter is an estimate from .noise at tt on the extracted core (benches/noise_comparator.sp and benches/noise_reference.sp, runs outside CI, converted by azotick/noise.py). rppd makes noise in .noise: one 862 kΩ segment gave 119.5 nV/√Hz, which is √(4kTR). A threshold error moves the capacitor's turning point and so lengthens both ramps of its cycle, which doubles the rule of one v_n/S a crossing. On the first circuit (46a2ee4) each comparator had 179 µV rms of input noise from 1 kHz to 3.3 MHz at 27 °C, the window VH - VL 239 µV over that band and 81 µV from 0.1 Hz to 1 kHz, and the charge current 1060 ppm from 1 kHz to 50 kHz and 420 ppm from 0.1 Hz to 1 kHz. With flicker held flat below 10 kHz the period jitter was 14.8 ns rms at 27 °C, and with the full spectra from 0.1 Hz the reading error was 0.13 °C over 1,000 periods and 0.098 °C over 20,000. The larger mirrors and amplifier loads of 8b94ff2 lower the flicker of the window to 50 µV and of the charge current to 356 ppm below 1 kHz (runs on the header and netlist of that commit's spread record), so the reading error at 27 °C falls to 0.12 °C over 100 periods and 0.097 °C over 1,000, while the white jitter stays at 15.3 ns (17.0 ns at -25 °C, 13.1 ns at 105 °C) and 23 periods would resolve 0.1 °C with white noise alone. The plan expected 3 to 7 ns and tens of periods. The datasheet gives the estimate with its assumptions.
 
 Frequency spread by block
 -------------------------
@@ -390,9 +390,9 @@ Three attempts were made on the other blocks, each measured outside CI:
 2. Core, every mirror and amplifier MOS at 4× area and the same W/L (the table's middle column). The spread falls to 2.72 %, but pm_ptat drops from 57.2° to 36.7° at tt, below its 45°, because of the input capacitance of a 20/20 µm amplifier pair on the high-impedance top1 and top8 nodes. With the pair back at 10/10 µm the margin is 55.4°.
 3. Core at the kept sizes: amplifier loads 4/20 µm, ptat mirror 6/20 µm, vref mirror 8/15 µm and the bias bank's PMOS copies 3/20 µm, with their bias copies scaled alike; the amplifier pairs and the bank's NMOS sinks keep their sizes. The oscillator's sink units go from 5/20 to 10/40 µm, because with mismatch in relaxosc only (whole circuit, 12 to 14 seeds a variant) the sink gives 0.44 % where the first circuit gave 0.92 %, while 4× area on the charge source changed nothing (0.93 %). On the extracted core pm_ptat is 54.5°, 56.6° and 52.3° at tt, slow_cold and fast_hot and pm_ref 77.0° at tt and 76.5° at fast_hot, and the start-up at slow_cold takes 104 µs (84 µs before), 71.9 µs at ff, -25 °C, 1.62 V (57.4 µs before), all against 200 µs (signoff sim outside CI). The drawn core grows from 0.091 to 0.124 mm². In quadrature with the comparators' 1.2 % the estimate is 3.1 %.
 
-SPREAD_RECORD_RESULT
+The record of 200 samples of the kept circuit (make record-spread on 8b94ff2, records/spread.txt) gives 3.40 %, with a 95 % upper bound of 3.71 %, against 3.79 % and 4.13 % before. The plan's 3.2 % is not reached. What remains is held by the two npn13G2 arrays (about 1.9 % each), which need more units and so more CI time than the budget allows, and by the comparators, whose larger devices cost the delay-share row or the saturation row. The budget stays open in signoff/pending with this figure.
 
-In the same 200-sample record the comparator delay takes 2.4 to 9.2 % of the period (4·t_d), against 5.997 % without mismatch, and 49 samples lie above the 7 % budget that comparator_delay_share holds at the corners. A share that does not change with temperature is removed by the trim, and trim_error_mismatch judges what is left on ten samples (0.62 °C at most). The trimmed record of 60 samples (records/trim.txt, other seeds of the same kind) has no sample above 1 °C, its worst at 0.724 °C.
+In the 200-sample record of the kept circuit the comparator delay takes 2.2 to 9.4 % of the period (4·t_d), against 5.98 % without mismatch, and 46 samples lie above the 7 % budget that comparator_delay_share holds at the corners. A share that does not change with temperature is removed by the trim, and trim_error_mismatch judges what is left on ten samples (0.62 °C at most). The trimmed record of 90 samples of the kept circuit (records/trim.txt, other seeds of the same kind) has no sample above 1 °C, its worst at 0.713 °C.
 
 Power
 -----

@@ -215,7 +215,7 @@ The landed first circuit was read device by device and run outside CI on the sch
    * - C6
      - A single period cannot resolve 0.1 °C, because the period jitter from the comparators and the reference is 3 to 7 ns at 27 °C against 3.3 ns for 0.1 °C.
      - minor
-     - The datasheet gives the estimate from .noise: 14.8 ns of white period jitter at 27 °C, and with the flicker of the reference and the charge current about 20,000 periods for 0.1 °C (0.13 °C over 1,000). A threshold error lengthens both ramps, which the plan's figure left out.
+     - The datasheet gives the estimate from .noise: 15.3 ns of white period jitter at 27 °C, and with the flicker of the reference and the charge current about 1,000 periods (10 ms) for 0.1 °C at 27 °C. A threshold error lengthens both ramps, which the plan's figure left out.
      - Datasheet, period jitter section; design notes.
    * - C7
      - With VDDD 10 µs after VDD at tt, OUT gave four pulses 0.1 µs wide while VH was below 0.03 V.

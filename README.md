@@ -127,7 +127,7 @@ The core's configuration (signoff/core.toml) passed DRC, LVS and its parasitic e
 
 ## Release run
 
-`signoff run signoff/azotick.toml --release` was run on a clean clone of 109ed39 (2026-12-25, 44.5 minutes while other runs shared the machine). It ended in SIGNOFF FAIL, as a release must while rows are open: spec passed 23 of 27 items, with the three saturation rows unmet and the pending row of model_agreement, which the run met (0.0353 °C), still listed. Lock and faults passed (2 of 2: startup_crossing caught the start-up fault, and model_dv_tc caught the reference fault at -320.4 ppm/K). The later commits remove that pending row. A release needs the saturation rows met or carried as out of reach with their records.
+`signoff run signoff/azotick.toml --release` was run on a clean clone of 109ed39 (2026-12-25, 44.5 minutes while other runs shared the machine). It ended in SIGNOFF FAIL, as a release must while rows are open: spec passed 23 of 27 items, with the three saturation rows unmet and the pending row of model_agreement, which the run met (0.0353 °C), still listed. Lock and faults passed (2 of 2: startup_crossing caught the start-up fault, and model_dv_tc caught the reference fault at -320.4 ppm/K). The later commits remove that pending row. A release needs the saturation rows met or carried as out of reach with their records. The release run was not repeated after the power and spread changes of 2026-12-26, and a release would still fail on the same three saturation rows.
 
 ## Simulation cost
 
@@ -161,7 +161,7 @@ These come from the model bench runs of `make sweep` at 109ed39 (model/sweep/rec
 
 ## Layout
 
-layout/core.py draws the core with klayout.db as one cell (0.091 mm²): the kit's npn13G2 cell in two common-centroid arrays with a ring of dummies, IHP PCells for the MOS, rppd and cmim devices, and the resistors as straight rppd segments joined by metal in one column beside the other bands, with R2a and R2b interleaved around R1. Mirrors are interdigitated with dummies and each amplifier input pair is a cross-quad. Substrate ties keep every N+ area within 20 µm. doc/core_layout.png shows it. The GDS is built by `make layout` and is not committed.
+layout/core.py draws the core with klayout.db as one cell (0.124 mm²): the kit's npn13G2 cell in two common-centroid arrays with a ring of dummies, IHP PCells for the MOS, rppd and cmim devices, and the resistors as straight rppd segments joined by metal in one column beside the other bands, with R2a and R2b interleaved around R1. Mirrors are interdigitated with dummies and each amplifier input pair is a cross-quad. Substrate ties keep every N+ area within 20 µm. doc/core_layout.png shows it. The GDS is built by `make layout` and is not committed.
 
 signoff/core.toml signs off the drawn core alone: DRC, LVS, the reference window of the core under its loads at the three corners, and two kit rules measured by azotick/rules.py on the GDS (LU.b and the wide-line spacing on Metal1 to Metal5 and TopMetal2).
 
@@ -172,7 +172,7 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 | Command | What it does |
 |---|---|
 | `make sweep` (also `make`) | the model bench at each corner through signoff, then the compiled model over temperature and supply; writes model/sweep/ |
-| `make record-spread`, `make record-trim`, `make record-supply` | outside CI: 200 mismatch samples of the untrimmed frequency, trimmed errors of about 150 samples (an hour of 8 cores with RECORD_JOBS=8), and the supply bench at every corner; summaries in records/ (records/README.rst) |
+| `make record-spread`, `make record-trim`, `make record-supply` | outside CI: 200 mismatch samples of the untrimmed frequency, trimmed errors of 90 samples (about an hour of 8 cores with RECORD_JOBS=8), and the supply bench at every corner; summaries in records/ (records/README.rst) |
 | `python3 tools/plots.py build/signoff/azotick/spec` | outside CI: the datasheet's plots (doc/*.png) from a sign-off run and the model sweeps; needs matplotlib (`python3 -m pip install matplotlib`) |
 | `make layout` | draws the core (build/layout/core.gds) with the python of the signoff tools, which has klayout |
 | `make test` | the test command: pytest on the measurement code, then the layout, then `signoff run` on each configuration in signoff/, whole |
