@@ -32,7 +32,7 @@ cases:
 RECORD_JOBS ?= 3
 RECORD_CORNERS ?= tt,slow_cold,fast_hot
 SPREAD_SAMPLES ?= 200
-TRIM_SAMPLES ?= 90
+TRIM_SAMPLES ?= 150
 TRIM_RUN ?= build/signoff/record_trim
 TRIM_RECORD ?= records/trim
 TRIM_NOTE ?=

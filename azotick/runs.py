@@ -223,9 +223,8 @@ SLOWEST_PERIOD = 12.5e-6
 FIRST_RISE = 0.52
 # a run stops this far past its last expected rising edge, in periods, which holds a guess 8 % short
 RUN_MARGIN = 0.3
-# the settled check needs the first rising edge and three whole periods; hot runs need one more, and
-# a run whose reference is still drifting after the start (slow_cold, 105 C, 3.3 V) two more
-FEWEST_RISES, MOST_RISES = 4, 6
+# the settled check needs the first rising edge and three whole periods; hot runs need one more
+FEWEST_RISES, MOST_RISES = 4, 5
 # a like run whose last compared periods still differed by more than this share of the settled
 # check's tolerance is expected to need one more edge, since a miss costs a whole second run
 CLOSE_SHARE = 0.5

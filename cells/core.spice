@@ -5,11 +5,11 @@ xvref VDD VSS PBIAS PCASC VH VL vref
 
 * pmos copies, half a ptat unit each
 * same w and l as the ptat mirror so the ichg to idis ratio tracks it
-xm1 disrail PBIAS VDD VDD sg13_hv_pmos w=3u l=20u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+xm1 disrail PBIAS VDD VDD sg13_hv_pmos w=1.5u l=10u ng=1 as=0.44p ad=0.44p ps=3.58u pd=3.58u
 xm2 IDIS PCASC disrail VDD sg13_hv_pmos w=1.5u l=1u ng=1 as=0.44p ad=0.44p ps=3.58u pd=3.58u
-xm3 refrail PBIAS VDD VDD sg13_hv_pmos w=3u l=20u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+xm3 refrail PBIAS VDD VDD sg13_hv_pmos w=1.5u l=10u ng=1 as=0.44p ad=0.44p ps=3.58u pd=3.58u
 xm4 nref PCASC refrail VDD sg13_hv_pmos w=1.5u l=1u ng=1 as=0.44p ad=0.44p ps=3.58u pd=3.58u
-xm5 cascrail PBIAS VDD VDD sg13_hv_pmos w=1.5u l=20u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u
+xm5 cascrail PBIAS VDD VDD sg13_hv_pmos w=0.75u l=10u ng=1 as=0.22p ad=0.22p ps=2.08u pd=2.08u
 * the cascode is short like the others, because a 10 um one left xm5 20 mV out of saturation at slow_cold
 xm6 ncasc PCASC cascrail VDD sg13_hv_pmos w=0.75u l=1u ng=1 as=0.22p ad=0.22p ps=2.08u pd=2.08u
 

@@ -4,10 +4,10 @@
 xamp VDD VSS top8 top1 PBIAS nbias ota
 
 * pmos mirror 2:1, unit 0.2 ua
-* 120 um2 a unit halves the mirror's share of the frequency spread, for about 3 degrees of loop margin
-xm1a mid1a PBIAS VDD VDD sg13_hv_pmos w=6u l=20u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u
-xm1b mid1b PBIAS VDD VDD sg13_hv_pmos w=6u l=20u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u
-xm2 mid8 PBIAS VDD VDD sg13_hv_pmos w=6u l=20u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u
+* 30 um2 a unit keeps the 2:1 ratio near 0.6 % sigma under the 0.8 pF gate bank
+xm1a mid1a PBIAS VDD VDD sg13_hv_pmos w=3u l=10u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+xm1b mid1b PBIAS VDD VDD sg13_hv_pmos w=3u l=10u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+xm2 mid8 PBIAS VDD VDD sg13_hv_pmos w=3u l=10u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
 xm3a top1 PCASC mid1a VDD sg13_hv_pmos w=3u l=1u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
 xm3b top1 PCASC mid1b VDD sg13_hv_pmos w=3u l=1u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
 xm4 top8 PCASC mid8 VDD sg13_hv_pmos w=3u l=1u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
@@ -58,7 +58,7 @@ xre emit VSS VSS rppd w=0.5u l=812u
 
 * amplifier bias and cascode gate
 * the amplifier copy has no cascode so the loop can start before pcasc is up
-xm5 nbias PBIAS VDD VDD sg13_hv_pmos w=1.5u l=20u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u
+xm5 nbias PBIAS VDD VDD sg13_hv_pmos w=0.75u l=10u ng=1 as=0.22p ad=0.22p ps=2.08u pd=2.08u
 xm6 PCASC nbias VSS VSS sg13_hv_nmos w=5u l=5u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u
 xm7a cascref PCASC VDD VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.09p ad=0.09p ps=1.18u pd=1.18u
 xm7b PCASC PCASC cascref VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.09p ad=0.09p ps=1.18u pd=1.18u

@@ -17,7 +17,7 @@ xm7 pcasc IDIS VSS VSS sg13_hv_nmos w=1.25u l=20u ng=1 as=0.3625p ad=0.3625p ps=
 
 * sink reference
 * the idis diode is a replica of one sink leg with its switch and cascode, so the x6 holds at any drain voltage
-xm8 reference IDIS VSS VSS sg13_hv_nmos w=10u l=40u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
+xm8 reference IDIS VSS VSS sg13_hv_nmos w=5u l=20u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u
 xm9 reference_side VDDD reference VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xm10 IDIS ncasc reference_side VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 * without vddd the replica switch opens and idis would rise to vdd, so a copy on ncasc keeps the leg closed
@@ -28,14 +28,13 @@ xm31 reference_side ncasc reference VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.14
 xm32 VSS VDDD vc vc sg13_hv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * discharge sink, x6
-* the sink ratio sets the period directly, so the units are 400 um2; the replica against the six legs
-* was the oscillator's largest share of the frequency spread at 5/20 um
-xm11 sink IDIS VSS VSS sg13_hv_nmos w=10u l=40u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xm12 sink IDIS VSS VSS sg13_hv_nmos w=10u l=40u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xm13 sink IDIS VSS VSS sg13_hv_nmos w=10u l=40u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xm14 sink IDIS VSS VSS sg13_hv_nmos w=10u l=40u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xm15 sink IDIS VSS VSS sg13_hv_nmos w=10u l=40u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xm16 sink IDIS VSS VSS sg13_hv_nmos w=10u l=40u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
+* long units for about 1 % matching, the sink ratio sets the period directly
+xm11 sink IDIS VSS VSS sg13_hv_nmos w=5u l=20u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u
+xm12 sink IDIS VSS VSS sg13_hv_nmos w=5u l=20u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u
+xm13 sink IDIS VSS VSS sg13_hv_nmos w=5u l=20u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u
+xm14 sink IDIS VSS VSS sg13_hv_nmos w=5u l=20u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u
+xm15 sink IDIS VSS VSS sg13_hv_nmos w=5u l=20u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u
+xm16 sink IDIS VSS VSS sg13_hv_nmos w=5u l=20u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u
 
 * steering below the cascodes
 * switches sit behind the cascodes, so their gate edges do not couple straight into vc

@@ -1,18 +1,18 @@
 .subckt vref VDD VSS PBIAS PCASC VH VL
 
 * mirror, near the current density of the ptat unit so pcasc fits
-* 120 um2 a branch halves the mirror's share of the frequency spread, for about 7 degrees of loop margin
-xm1 mirror1 drive VDD VDD sg13_hv_pmos w=8u l=15u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
+* 30 um2 a branch keeps the gate bank on drive near 0.4 pF
+xm1 mirror1 drive VDD VDD sg13_hv_pmos w=4u l=7.5u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 xm2 top1 PCASC mirror1 VDD sg13_hv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xm3 mirror8 drive VDD VDD sg13_hv_pmos w=8u l=15u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
+xm3 mirror8 drive VDD VDD sg13_hv_pmos w=4u l=7.5u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 xm4 top8 PCASC mirror8 VDD sg13_hv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xm5 mirrorout drive VDD VDD sg13_hv_pmos w=8u l=15u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
+xm5 mirrorout drive VDD VDD sg13_hv_pmos w=4u l=7.5u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 xm6 VH PCASC mirrorout VDD sg13_hv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 
 * error amplifier
 * top8 on the non-inverting input, because the 8x side has the larger impedance
 xamp VDD VSS top8 top1 drive bias ota
-xm7 biasmirror PBIAS VDD VDD sg13_hv_pmos w=1.5u l=20u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u
+xm7 biasmirror PBIAS VDD VDD sg13_hv_pmos w=0.75u l=10u ng=1 as=0.22p ad=0.22p ps=2.08u pd=2.08u
 xm8 bias PCASC biasmirror VDD sg13_hv_pmos w=0.75u l=1u ng=1 as=0.22p ad=0.22p ps=2.08u pd=2.08u
 
 * diodes, 2 and 16 units

@@ -339,7 +339,7 @@ def ota(prefix, inp, inn, out, ibias):
         "pair_a": [dummy(10, 10, "VSS"), (10, 10, inn, tail, load), (10, 10, inp, tail, stage), dummy(10, 10, "VSS")],
         "pair_b": [dummy(10, 10, "VSS"), (10, 10, inp, tail, stage), (10, 10, inn, tail, load), dummy(10, 10, "VSS")],
         "nmos": [(5, 5, ibias, "VSS", ibias), (5, 5, ibias, "VSS", tail), (10, 5, ibias, "VSS", out)],
-        "pmos": [dummy(4, 20, "VDD"), (4, 20, load, "VDD", load), (4, 20, load, "VDD", stage), dummy(4, 20, "VDD"),
+        "pmos": [dummy(2, 10, "VDD"), (2, 10, load, "VDD", load), (2, 10, load, "VDD", stage), dummy(2, 10, "VDD"),
                  (16, 4, stage, "VDD", out)],
         "rz": (0.5, 1500, stage, n("zero")),
         "cc": (43, n("zero"), out),
@@ -370,8 +370,8 @@ def ptat():
     amp = ota("p.a", inp="p.top8", inn="p.top1", out="pbias", ibias="p.nbias")
     return {
         "amp": amp,
-        "mirror": [dummy(6, 20, "VDD"), (6, 20, "pbias", "VDD", "p.mid1a"), (6, 20, "pbias", "VDD", "p.mid8"),
-                   (6, 20, "pbias", "VDD", "p.mid1b"), dummy(6, 20, "VDD"), (1.5, 20, "pbias", "VDD", "p.nbias")],
+        "mirror": [dummy(3, 10, "VDD"), (3, 10, "pbias", "VDD", "p.mid1a"), (3, 10, "pbias", "VDD", "p.mid8"),
+                   (3, 10, "pbias", "VDD", "p.mid1b"), dummy(3, 10, "VDD"), (0.75, 10, "pbias", "VDD", "p.nbias")],
         "cascode": [(3, 1, "pcasc", "p.mid1a", "p.top1"), (3, 1, "pcasc", "p.mid8", "p.top8"),
                     (3, 1, "pcasc", "p.mid1b", "p.top1"),
                     (0.3, 10, "pcasc", "VDD", "p.cascref"), (0.3, 10, "pcasc", "p.cascref", "pcasc")],
@@ -385,9 +385,9 @@ def vref():
     amp = ota("v.a", inp="v.top8", inn="v.top1", out="v.drive", ibias="v.bias")
     return {
         "amp": amp,
-        "mirror": [dummy(8, 15, "VDD"), (8, 15, "v.drive", "VDD", "v.mirror1"), (8, 15, "v.drive", "VDD", "v.mirror8"),
-                   (8, 15, "v.drive", "VDD", "v.mirrorout"), dummy(8, 15, "VDD")],
-        "bias": [(1.5, 20, "pbias", "VDD", "v.biasmirror")],
+        "mirror": [dummy(4, 7.5, "VDD"), (4, 7.5, "v.drive", "VDD", "v.mirror1"), (4, 7.5, "v.drive", "VDD", "v.mirror8"),
+                   (4, 7.5, "v.drive", "VDD", "v.mirrorout"), dummy(4, 7.5, "VDD")],
+        "bias": [(0.75, 10, "pbias", "VDD", "v.biasmirror")],
         "cascode": [(4, 1, "pcasc", "v.mirror1", "v.top1"), (4, 1, "pcasc", "v.mirror8", "v.top8"),
                     (4, 1, "pcasc", "v.mirrorout", "VH"), (0.75, 1, "pcasc", "v.biasmirror", "v.bias")],
         "array": (VREF_ARRAY, {"a": "v.top1", "b": "v.diode8", "e": "v.emitter"}),
@@ -400,8 +400,8 @@ def vref():
 
 def bias_bank():
     return {
-        "mirror": [dummy(3, 20, "VDD"), (3, 20, "pbias", "VDD", "disrail"), (3, 20, "pbias", "VDD", "refrail"),
-                   (1.5, 20, "pbias", "VDD", "cascrail"), dummy(3, 20, "VDD")],
+        "mirror": [dummy(1.5, 10, "VDD"), (1.5, 10, "pbias", "VDD", "disrail"), (1.5, 10, "pbias", "VDD", "refrail"),
+                   (0.75, 10, "pbias", "VDD", "cascrail"), dummy(1.5, 10, "VDD")],
         "cascode": [(1.5, 1, "pcasc", "disrail", "IDIS"), (1.5, 1, "pcasc", "refrail", "nref"),
                     (0.75, 1, "pcasc", "cascrail", "ncasc")],
         "sinks": [dummy(2, 10, "VSS"), (2, 10, "nref", "VSS", "reflow"), (2, 10, "nref", "VSS", "chglow"),

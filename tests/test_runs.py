@@ -108,7 +108,7 @@ def test_a_full_length_run_that_falls_short_fails(monkeypatch, tmp_path, failure
 def test_a_guess_as_long_as_the_full_run_is_not_made_twice(monkeypatch, tmp_path):
     made = fake_runs(monkeypatch, [waveform.Unsettled("not settled")])
     with pytest.raises(runs.SimulationError, match="not settled"):
-        runs.oscillation(tmp_path, "h", "n", 27, 1.8, 1.2, runs.Guess(runs.slowest_period(27), runs.MOST_RISES))
+        runs.oscillation(tmp_path, "h", "n", 27, 1.8, 1.2, runs.Guess(runs.slowest_period(27), 5))
     assert made == [(tmp_path, pytest.approx(runs.full_length(27)))]
 
 
