@@ -129,7 +129,7 @@ The figures below are taken at three corners of process, supply and temperature.
 Electrical characteristics
 --------------------------
 
-Every figure of this section comes from the CI run of .ci/run on commit 884426b, whose circuit and figures are those of the run of dcbc8cc in the README. Each whole-circuit run simulates the extracted netlist of the drawn core (wiring capacitance, 5,818 fF in all, and no wire resistance) together with the schematic netlists of comparator, srlatch, outbuf, relaxosc and azotick, which carry estimated wire loads. signoff words these rows "on the schematic" because comparator, srlatch and outbuf have no layout. Min and max are taken over the three corners unless the conditions name mismatch samples, and typical is the tt corner. The frequency sensitivity is the slope between the 0 and 100 °C points of each trim table.
+Every figure of this section comes from the CI run of .ci/run on commit bc00a76 named in the README (2026-12-26). Each whole-circuit run simulates the extracted netlist of the drawn core (wiring capacitance, 5,818 fF in all, and no wire resistance) together with the schematic netlists of comparator, srlatch, outbuf, relaxosc and azotick, which carry estimated wire loads. signoff words these rows "on the schematic" because comparator, srlatch and outbuf have no layout. Min and max are taken over the three corners unless the conditions name mismatch samples, and typical is the tt corner. The frequency sensitivity is the slope between the 0 and 100 °C points of each trim table.
 
 .. list-table::
    :header-rows: 1
@@ -145,15 +145,15 @@ Every figure of this section comes from the CI run of .ci/run on commit 884426b,
    * - Frequency, untrimmed
      - 27 °C
      - 82.69
-     - 100.64
-     - 124.49
+     - 100.63
+     - 124.52
      - kHz
      - osc, extracted core
    * - Frequency, untrimmed
      - 27 °C, tt, 30 mismatch samples (typ is their mean)
      - 92.79
      - 99.88
-     - 106.06
+     - 106.05
      - kHz
      - osc, extracted core
    * - Frequency spread, 1 sigma
@@ -174,14 +174,14 @@ Every figure of this section comes from the CI run of .ci/run on commit 884426b,
      - -25 °C
      - 69.48
      - 84.45
-     - 104.34
+     - 104.37
      - kHz
      - trim, extracted core
    * - Frequency
      - 105 °C
-     - 102.38
-     - 124.89
-     - 154.81
+     - 102.37
+     - 124.87
+     - 154.84
      - kHz
      - trim, extracted core
    * - Frequency sensitivity
@@ -200,7 +200,7 @@ Every figure of this section comes from the CI run of .ci/run on commit 884426b,
      - trim, extracted core
    * - Duty cycle of OUT
      - at each corner's own supply and temperature
-     - 49.90
+     - 49.91
      - 50.09
      - 50.14
      - %
@@ -208,57 +208,57 @@ Every figure of this section comes from the CI run of .ci/run on commit 884426b,
    * - Error after two-point trim, largest magnitude
      - -25 to 105 °C, trimmed at 0 and 100 °C
      -
-     - 0.099
-     - 0.206
+     - 0.092
+     - 0.211
      - °C
      - trim, extracted core
    * - Error after two-point trim, largest magnitude
      - -25 to 105 °C, tt, 10 mismatch samples
-     - 0.097
+     - 0.085
      -
-     - 0.620
+     - 0.614
      - °C
      - trim, extracted core
    * - Supply sensitivity
      - steepest slope between neighbouring supplies of 1.62, 1.8, 2.5, 3.3 and 3.6 V, at -25, 27 and 105 °C
-     - 0.074
-     - 0.085
-     - 0.085
+     - 0.107
+     - 0.120
+     - 0.138
      - °C/V
      - supply, extracted core
    * - Reading shift with VDDD
      - 27 °C, trimmed at VDDD 1.08 V, read at 1.32 V
-     - 0.107
-     - 0.172
-     - 0.243
+     - 0.091
+     - 0.157
+     - 0.229
      - °C
      - vddd, extracted core
    * - Power, both supplies
      - 1.8 V, 27 °C, tt
      -
-     - 8.10
+     - 7.92
      -
      - µW
      - power, extracted core
    * - Start-up time
      - 10 µs ramp of both supplies, to both loops settled and a full period of OUT
-     - 68.8
-     - 86.3
-     - 86.3
+     - 68.6
+     - 85.8
+     - 85.8
      - µs
      - startup, extracted core
    * - Start-up time
      - ff, -25 °C, 1.62 V, where the PTAT start-up is weakest
      -
      -
-     - 57.4
+     - 56.9
      - µs
      - startup, extracted core
    * - Start-up time
      - VDDD 10 µs before VDD, 10 µs after and 100 µs after, tt and slow_cold, from the later supply
      - 24.3
      -
-     - 86.3
+     - 85.8
      - µs
      - startup, extracted core
    * - Edges of OUT before VH reaches 0.5 V
@@ -297,7 +297,7 @@ Every figure of this section comes from the CI run of .ci/run on commit 884426b,
      - %
      - osc, extracted core
 
-The three frequency rows at -25, 27 and 105 °C take each corner at its own supplies. The largest trimmed error comes at -25 °C at tt, slow_cold and in the mismatch sample with the largest error (sample 7), and at 75 °C at fast_hot.
+The three frequency rows at -25, 27 and 105 °C take each corner at its own supplies. The largest trimmed error comes at -25 °C at tt, slow_cold and in the mismatch sample with the largest error (sample 9), and at 75 °C at fast_hot.
 
 Design margins
 --------------
@@ -346,14 +346,14 @@ These rows judge the circuit rather than its function at the port. They come fro
      - at most 3.3
    * - Smallest saturation margin, 1.62 V
      -
-     - -2.12
-     - -69.39
+     - -2.13
+     - -69.59
      - mV
      - at least 0, not met
    * - Smallest saturation margin, 3.6 V
      -
-     - -2.37
-     - -69.77
+     - -2.11
+     - -70.20
      - mV
      - at least 0, not met
 
@@ -365,22 +365,22 @@ Main curves
 .. figure:: frequency_temperature.png
    :alt: frequency of OUT against temperature at tt, slow_cold and fast_hot
 
-   Untrimmed frequency against temperature at each corner's own supplies. The points are the transistor runs of the trim bench on the extracted core (CI run of 884426b) and the lines are the model's 1 °C sweeps (model/sweep, see Model). The model's frequency lies 0.77 to 0.98 % above the transistor points, which the trim removes.
+   Untrimmed frequency against temperature at each corner's own supplies. The points are the transistor runs of the trim bench on the extracted core (CI run of bc00a76) and the lines are the model's 1 °C sweeps (model/sweep, see Model). The model's frequency lies 0.8 to 1.0 % above the transistor points, which the trim removes.
 
 .. figure:: trim_residual.png
    :alt: error after the two-point trim against temperature
 
-   Reading minus temperature after the two-point trim at 0 and 100 °C. The points are the transistor runs at the three corners and the grey lines the ten mismatch samples at tt (trim bench, extracted core, CI run of 884426b). The coloured lines are the model's 1 °C sweeps, each trimmed in the same way.
+   Reading minus temperature after the two-point trim at 0 and 100 °C. The points are the transistor runs at the three corners and the grey lines the ten mismatch samples at tt (trim bench, extracted core, CI run of bc00a76). The coloured lines are the model's 1 °C sweeps, each trimmed in the same way.
 
 .. figure:: frequency_supply.png
    :alt: frequency change against VDD at -25, 27 and 105 degrees
 
-   Frequency change from its value at VDD = 1.8 V against VDD at -25, 27 and 105 °C, at each corner with its own VDDD. The points are the transistor runs of the supply bench (extracted core, CI run of 884426b) and the lines the model's supply sweeps. At tt, 27 °C, 1 °C is 3,090 ppm of the frequency. The largest change, 263 ppm at fast_hot, -25 °C and 3.6 V, moves that corner's reading by 0.07 °C.
+   Frequency change from its value at VDD = 1.8 V against VDD at -25, 27 and 105 °C, at each corner with its own VDDD. The points are the transistor runs of the supply bench (extracted core, CI run of bc00a76) and the lines the model's supply sweeps (make sweep on 109ed39, before the dummy leg of the sink moved to VDDD). At tt, 27 °C, 1 °C is 3,090 ppm of the frequency. The largest change, 304 ppm at fast_hot, 105 °C and 3.6 V, moves that corner's reading by about 0.08 °C.
 
 .. figure:: startup.png
    :alt: VH and OUT against time after the supply ramp
 
-   VH and OUT at tt, 27 °C, with VDD and VDDD ramped together from 0 in 10 µs (start-up bench, extracted core, CI run of 884426b). VH passes 0.5 V at 65.2 µs, and the first edge of OUT follows. The dashed line marks the start-up time of 86.3 µs, when both loops are within 1 % and a full period has passed.
+   VH and OUT at tt, 27 °C, with VDD and VDDD ramped together from 0 in 10 µs (start-up bench, extracted core, CI run of bc00a76). VH passes 0.5 V at 65.2 µs, and the first edge of OUT follows. The dashed line marks the start-up time of 85.8 µs, when both loops are within 1 % and a full period has passed.
 
 The plots are drawn by ``python3 tools/plots.py RUN``, where RUN is the spec folder of a sign-off run of the sensor (build/signoff/azotick/spec of the CI run named above). The script also reads the model's sweeps from model/sweep and fails, naming the missing file, when any input of a plot is absent. It needs matplotlib.
 
@@ -395,12 +395,12 @@ Every part is trimmed at two die temperatures, 0 and 100 °C. Its frequency is m
 
 The reading is linear in frequency and not in period, because the frequency is close to proportional to absolute temperature. Both points must be measured on every part, since the sensitivity of the ten mismatch samples ranges from 0.274 to 0.329 kHz/°C and the frequency of thirty samples at 27 °C spreads by 3.3 % (1 sigma). An error in the chamber temperature at a trim point goes straight into the reading, at full weight at that point and in proportion to the distance from the other point elsewhere. The trimmed errors in this datasheet take the trim temperatures as exact.
 
-The sensor must be trimmed with the same VDDD that it is read with, because the reading moves by up to 0.24 °C when VDDD goes from 1.08 to 1.32 V (see Caveats). VDD matters much less (0.085 °C/V at most).
+The sensor must be trimmed with the same VDDD that it is read with, because the reading moves by up to 0.23 °C when VDDD goes from 1.08 to 1.32 V (see Caveats). VDD matters much less (0.14 °C/V at most).
 
 Reading the output
 ------------------
 
-OUT is asynchronous to the counter's clock and must be synchronized into its domain before edges are counted. A reading must not begin within 200 µs of the later supply coming up, which is the specification's start-up limit (86.3 µs was the longest start-up in the runs). Either of two methods can be used.
+OUT is asynchronous to the counter's clock and must be synchronized into its domain before edges are counted. A reading must not begin within 200 µs of the later supply coming up, which is the specification's start-up limit (85.8 µs was the longest start-up in the runs). Either of two methods can be used.
 
 Period counting
    The counter counts cycles of a reference clock of frequency f_ref over N whole periods of OUT, from one rising edge to the N-th rising edge after it. The count is M = N·f_ref/f, so f = N·f_ref/M. With the trim stored as counts M0 and M100 over the same N, the reading is T = 100 °C·(1/M - 1/M0)/(1/M100 - 1/M0), which needs one division a reading. One clock cycle changes the reading by about f²/(N·f_ref·S), where S is the sensitivity in Hz/°C.
@@ -413,9 +413,9 @@ Both methods take the frequency relative to the reference clock. A relative chan
 Period jitter and averaging
 ---------------------------
 
-ngspice's devices are silent in transient, so the period jitter is an estimate from .noise analyses at tt on the extracted core, not a transient figure. The decks were run outside CI on the header and netlist of the spread record's nominal run (commit 8b94ff2). benches/noise_comparator.sp gives each comparator's input-referred noise at its trip point, biased from the core as in the oscillator, and benches/noise_reference.sp gives the noise of VH, VL, the window VH - VL and the charge current of the core under the oscillator's loads. azotick/noise.py turns the spectra into time. A threshold error moves the capacitor's turning point, so it lengthens both ramps of that cycle and counts twice, and a charge-current error changes the slope of both ramps.
+ngspice's devices are silent in transient, so the period jitter is an estimate from .noise analyses at tt on the extracted core, not a transient figure. benches/noise_comparator.sp gives each comparator's input-referred noise at its trip point, biased from the core as in the oscillator, and benches/noise_reference.sp gives the noise of VH, VL, the window VH - VL and the charge current of the core under the oscillator's loads. azotick/noise.py turns the spectra into time. A threshold error moves the capacitor's turning point, so it lengthens both ramps of that cycle and counts twice, and a charge-current error changes the slope of both ramps.
 
-At 27 °C each comparator has 180 µV rms of input noise from 1 kHz to 1/(2·t_d) (3.3 MHz), the window carries 235 µV over the same band and 50 µV from 0.1 Hz to 1 kHz, and the charge current 1220 ppm from 1 kHz to 49 kHz and 356 ppm from 0.1 Hz to 1 kHz. One period of 0.1 °C is 3.24 ns at 27 °C (0.316 kHz/°C at 98.8 kHz).
+At 27 °C each comparator has 179 µV rms of input noise from 1 kHz to 1/(2·t_d) (3.3 MHz), the window carries 239 µV over the same band and 81 µV from 0.1 Hz to 1 kHz, and the charge current 1060 ppm from 1 kHz to 50 kHz and 420 ppm from 0.1 Hz to 1 kHz. One period of 0.1 °C is 3.07 ns at 27 °C (0.311 kHz/°C at 100.6 kHz).
 
 .. list-table::
    :header-rows: 1
@@ -426,31 +426,31 @@ At 27 °C each comparator has 180 µV rms of input noise from 1 kHz to 1/(2·t_d
      - 27 °C
      - 105 °C
    * - white period jitter, rms (flicker held flat below 10 kHz)
-     - 17.0 ns
-     - 15.3 ns
-     - 13.1 ns
+     - 16.7 ns
+     - 14.8 ns
+     - 12.7 ns
    * - 0.1 °C of period
-     - 4.67 ns
-     - 3.24 ns
-     - 2.07 ns
+     - 4.38 ns
+     - 3.07 ns
+     - 2.01 ns
    * - periods for 0.1 °C rms, white noise only
-     - 14
-     - 23
+     - 15
+     - 24
      - 40
    * - reading error over 100 periods, with flicker from 0.1 Hz
-     - 0.10 °C
-     - 0.12 °C
-     - 0.15 °C
+     - 0.13 °C
+     - 0.16 °C
+     - 0.19 °C
    * - reading error over 1,000 periods, with flicker
-     - 0.081 °C
-     - 0.097 °C
-     - 0.116 °C
+     - 0.11 °C
+     - 0.13 °C
+     - 0.16 °C
    * - reading error over 20,000 periods, with flicker
-     - 0.056 °C
-     - 0.068 °C
      - 0.082 °C
+     - 0.098 °C
+     - 0.119 °C
 
-A single period cannot resolve 0.1 °C. With white noise alone a reading of a few tens of periods would, but the flicker noise of the reference window and of the charge current averages out slowly, and with it the estimate reaches 0.1 °C at 27 °C near 1,000 periods (10 ms), and at 105 °C near 5,000 (40 ms). A counter that averages 1,000 periods reads to about 0.1 °C rms at 27 °C. The figures beyond about 10,000 periods depend on the lowest simulated frequency (0.1 Hz) and are uncertain. The estimate treats its sources as independent, leaves out the noise of the oscillator's mirrors, supply noise and the comparators' overdriven decision, and was made at one operating point of each block.
+A single period cannot resolve 0.1 °C. With white noise alone a reading of a few tens of periods would, but the flicker noise of the reference window and of the charge current does not average out, and with it the estimate reaches 0.1 °C at 27 °C only near 20,000 periods (0.2 s). A counter that averages 1,000 periods (10 ms) reads to about 0.13 °C rms at 27 °C. The figures beyond about 10,000 periods depend on the lowest simulated frequency (0.1 Hz) and are uncertain. The estimate treats its sources as independent, leaves out the noise of the oscillator's mirrors, supply noise and the comparators' overdriven decision, and was made at one operating point of each block.
 
 Model
 -----
@@ -461,7 +461,7 @@ In the model bench runs of ``make sweep`` the model and the transistors, each tr
 
 The 1 °C sweeps from -25 to 105 °C and the supply sweeps from 1.62 to 3.6 V in model/sweep were made by ``make sweep`` on commit 109ed39, with the model bench at each corner (model/sweep/record.txt). Their worst trimmed errors are 0.102 °C at tt and 0.222 °C at slow_cold, both at -25 °C, and 0.165 °C at fast_hot at 66 °C. At fast_hot the worst error falls between the transistor runs at 50 and 75 °C. The model's error at 75 °C is 0.014 °C smaller than at 66 °C, so the 25 °C grid of the trim bench can read the worst error slightly low.
 
-The model does not reproduce the supply dependence. Its linear supply terms, fitted to block runs at 1.62 and 3.6 V, raise the frequency by at most 42 ppm at 3.6 V, where the transistor runs lower it by up to 263 ppm. Both are below 0.1 °C of reading, and the supply figures of this datasheet come from the transistor runs.
+The model follows the supply dependence only roughly. Its linear supply terms, fitted to block runs at 1.62 and 3.6 V on 109ed39, raise the frequency by at most 42 ppm at 3.6 V, where the transistor runs of CI raise it by 118 to 304 ppm. The difference is below 0.1 °C of reading, and the supply figures of this datasheet come from the transistor runs.
 
 Layout
 ------
@@ -470,7 +470,7 @@ Layout
    :alt: layout of the drawn core
    :width: 50 %
 
-   The drawn core (ptat, vref, both amplifiers and the bias bank), 0.124 mm².
+   The drawn core (ptat, vref, both amplifiers and the bias bank), 0.091 mm².
 
 The core is drawn by layout/core.py as one cell. It holds the npn13G2 units in two common-centroid arrays with a ring of dummies and the rppd resistors as one column of straight segments, with R2a and R2b interleaved around R1. In the core configuration of the same CI run it passed DRC with no violation, matched LVS (151 devices and 10 ports), and met the reference window at the three corners, LU.b (11.5 µm against 20 µm) and the wide-line spacing rules. The oscillator, the comparators, the latch and the output buffer are not drawn yet.
 
@@ -479,12 +479,12 @@ Caveats
 
 The 8x units of the PTAT pair run at about 6 nA each, with Vbe near 0.53 V. That is below the current range in which the kit's npn13G2 model was fitted, so the curvature of Vbe there is an extrapolation of the model. The bow that the reference coefficient cancels, and with it the trimmed error, rests on that curvature. The two-point trim removes offset and gain but not a bow, so silicon with a different curvature will show a larger trimmed error until R2a and R2b are retuned.
 
-The reading depends on VDDD, because the comparator gain stages, the latch and the switch drivers run from it. With the trim at VDDD 1.08 V and the reading at 1.32 V, the reading at 27 °C moves by 0.17 °C at tt, 0.24 °C at slow_cold and 0.11 °C at fast_hot (vddd_shift). That is about 1 °C per volt of VDDD at slow_cold, so VDDD should be the same at trim and in use and be held within its regulation.
+The reading depends on VDDD, because the comparator gain stages, the latch and the switch drivers run from it. With the trim at VDDD 1.08 V and the reading at 1.32 V, the reading at 27 °C moves by 0.16 °C at tt, 0.23 °C at slow_cold and 0.09 °C at fast_hot (vddd_shift). That is about 1 °C per volt of VDDD at slow_cold, so VDDD should be the same at trim and in use and be held within its regulation.
 
 Only the core is drawn and extracted. The capacitor, comparators, latch and buffer are schematic netlists with estimated wire loads, and the core's extraction holds no wire resistance. The frequency will move when they are drawn, which the trim absorbs, and the trimmed error must be checked again then.
 
-The mismatch figures of CI rest on ten fixed-seed samples for the trimmed error and thirty for the frequency spread. The record of 200 samples (records/spread.txt) gives a spread of 3.40 % with a 95 % upper bound of 3.71 %, below the specification's 5 % and above the design's budget of 3.2 %. In the same record the comparator delay takes 2.2 to 9.4 % of the period (5.98 % without mismatch), as the comparators' offsets move their delays. A fixed share is removed by the trim, and the trimmed error under mismatch is judged by trim_error_mismatch. The record of trimmed errors over 90 samples (records/trim.txt) gives a worst error of 0.713 °C and a mean worst of 0.214 °C, with no sample above 1 °C.
+The mismatch figures of CI rest on ten fixed-seed samples for the trimmed error and thirty for the frequency spread. The record of 200 samples (records/spread.txt) gives a spread of 3.79 % with a 95 % upper bound of 4.13 %, above the 3.31 % of the thirty samples and below the specification's 5 %. In the same record the comparator delay takes 2.4 to 9.2 % of the period (5.997 % without mismatch), as the comparators' offsets move their delays. A fixed share is removed by the trim, and the trimmed error under mismatch is judged by trim_error_mismatch. The record of trimmed errors over 60 samples (records/trim.txt) gives a worst error of 0.724 °C and a mean worst of 0.261 °C, with no sample above 1 °C.
 
 The supply figures are near the resolution of the runs. Periods that pass under different solver fallbacks agree within about 50 ppm, and the neighbour slope resolves about 0.05 °C/V between 3.3 and 3.6 V (README, Simulation cost).
 
-Power at tt is 8.10 µW, which meets the specification's 16 µW but misses its 8 µW stretch figure.
+Power at tt is 7.92 µW, which meets the specification's 16 µW and its 8 µW stretch figure.

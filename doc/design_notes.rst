@@ -226,9 +226,6 @@ Oscillator and comparators
    * - The dummy cascode xm20 kept only 6.5 mV of saturation margin at slow_cold, 1.08 V VDDD, after the dummy leg was moved from VDD to VDDD for the power stretch
      - The dummy load was a PMOS diode, which set the dummy node a threshold under VDDD, about 0.4 V when slow and cold.
      - The dummy PMOS has its gate on VSS, so the node sits a few tens of mV under VDDD and xm20 keeps 790 mV (headroom bench at slow_cold, extracted core, outside CI).
-   * - After the sink units grew to 10/40 µm, the supply bench at tt, 105 °C, 1.8 V gave no figure: its periods still differed by 31 ppm at the fifth rising edge, the most that a run holds (make record-supply on 94cac1f)
-     - The core's settle deck, from which every whole-circuit run takes its start, still loaded IDIS with a 5/20 µm replica, so IDIS started a few mV from its value under the 10/40 µm one. The sink's 2,800 µm² gate bank then drifted to it over several periods, and each period came about five times closer to the settled one than the one before.
-     - The IDIS load of the settle, core, loop and noise decks is the 10/40 µm replica.
 
 Saturation
 ----------
@@ -321,14 +318,14 @@ model/azotick.va integrates phase at f = 1/(2·ΔV/S + 4·t_d), where ΔV is VH 
 
 The model runs about 0.8 % faster than the transistors at every temperature (tt: 99.30 kHz against 98.47 kHz at 20 °C), because the transistor period holds more than the two ramps and four delays. The thresholds seen by the running comparators carry kickback, and the ramp bends near each threshold. The offset is nearly constant, so the two-point trim removes it, and the trimmed residual curves agree within 0.035 °C at tt, 0.026 °C at slow_cold and 0.033 °C at fast_hot (model bench runs of make sweep, record in model/sweep/record.txt).
 
-The supply terms come from block runs at 27 °C at 1.62 and 3.6 V (ΔV -90 ppm/V, S -168 ppm/V, t_d -1376 ppm/V at tt), which together raise the model's frequency by 9 to 42 ppm from 1.8 to 3.6 V, while the transistors' falls by up to 263 ppm (supply bench). The block runs miss part of the circuit's supply dependence, and where it lies was not found. The error is under 0.1 °C of reading, so the datasheet takes supply figures from the transistors.
+The supply terms come from block runs at 27 °C at 1.62 and 3.6 V (ΔV -90 ppm/V, S -168 ppm/V, t_d -1376 ppm/V at tt), which together raise the model's frequency by 9 to 42 ppm from 1.8 to 3.6 V, while the transistors' falls by up to 263 ppm (supply bench). The block runs miss part of the circuit's supply dependence, and where it lies was not found. Since the dummy leg of the sink draws from VDDD, the transistors' frequency rises by 118 to 304 ppm over the same range (CI run of bc00a76), so the model now errs in size rather than sign; the sweeps were not made again. The error is under 0.1 °C of reading, so the datasheet takes supply figures from the transistors.
 
 The row model_dv_tc holds the fitted coefficient of VH - VL at tt between -145 and 55 ppm/K. The first circuit's trimmed bow moved by about 0.0026 °C per ppm/K of the reference (0.96 °C at -390 ppm/K, 0.09 °C at -47 ppm/K), so the window keeps that part of the error within about 0.26 °C of its tuned value. The planted fault tests/faults/short_ctat_resistors.patch shortens R2 and R3 from 5840 to 4840 µm in the schematic and the layout script, which moves the coefficient to about -320 ppm/K (core runs on the schematic at -25, 27 and 105 °C, outside CI: ΔV 340.2, 334.9 and 326.1 mV) while VH stays in its window (0.65 to 0.68 V). In the fault run of `signoff run --release` on 109ed39 the model bench fitted -320.4 ppm/K, so model_dv_tc failed and the fault was caught. The same run's transistors at tt gave a trimmed error of 0.75 °C at -25 °C and -0.69 °C at 60 °C, inside the 2 °C of trim_error, so no transistor row would have caught the slip, and the model still agreed with them within 0.024 °C.
 
 Period jitter
 -------------
 
-ngspice's devices are silent in transient, so the jitter is an estimate from .noise at tt on the extracted core (benches/noise_comparator.sp and benches/noise_reference.sp, runs outside CI, converted by azotick/noise.py). rppd makes noise in .noise: one 862 kΩ segment gave 119.5 nV/√Hz, which is √(4kTR). A threshold error moves the capacitor's turning point and so lengthens both ramps of its cycle, which doubles the rule of one v_n/S a crossing. On the first circuit (46a2ee4) each comparator had 179 µV rms of input noise from 1 kHz to 3.3 MHz at 27 °C, the window VH - VL 239 µV over that band and 81 µV from 0.1 Hz to 1 kHz, and the charge current 1060 ppm from 1 kHz to 50 kHz and 420 ppm from 0.1 Hz to 1 kHz. With flicker held flat below 10 kHz the period jitter was 14.8 ns rms at 27 °C, and with the full spectra from 0.1 Hz the reading error was 0.13 °C over 1,000 periods and 0.098 °C over 20,000. The larger mirrors and amplifier loads of 8b94ff2 lower the flicker of the window to 50 µV and of the charge current to 356 ppm below 1 kHz (runs on the header and netlist of that commit's spread record), so the reading error at 27 °C falls to 0.12 °C over 100 periods and 0.097 °C over 1,000, while the white jitter stays at 15.3 ns (17.0 ns at -25 °C, 13.1 ns at 105 °C) and 23 periods would resolve 0.1 °C with white noise alone. The plan expected 3 to 7 ns and tens of periods. The datasheet gives the estimate with its assumptions.
+ngspice's devices are silent in transient, so the jitter is an estimate from .noise at tt on the extracted core (benches/noise_comparator.sp and benches/noise_reference.sp, runs outside CI, converted by azotick/noise.py). Each comparator has 179 µV rms of input noise from 1 kHz to 3.3 MHz at 27 °C, the window VH - VL 239 µV over that band and 81 µV from 0.1 Hz to 1 kHz, and the charge current 1060 ppm from 1 kHz to 50 kHz and 420 ppm from 0.1 Hz to 1 kHz. rppd makes noise in .noise: one 862 kΩ segment gave 119.5 nV/√Hz, which is √(4kTR). A threshold error moves the capacitor's turning point and so lengthens both ramps of its cycle, which doubles the rule of one v_n/S a crossing. With flicker held flat below 10 kHz the period jitter is 14.8 ns rms at 27 °C (16.7 ns at -25 °C, 12.7 ns at 105 °C), so 24 periods would resolve 0.1 °C (3.07 ns of period). With the full spectra from 0.1 Hz the flicker of the window and of the charge current does not average out, and the reading error at 27 °C is 0.16 °C over 100 periods, 0.13 °C over 1,000 and 0.098 °C over 20,000. The plan expected 3 to 7 ns and tens of periods. The datasheet gives the estimate with its assumptions.
 
 Frequency spread by block
 -------------------------
@@ -344,7 +341,7 @@ The core's share was then split further with its operating point alone. The core
    * - Mismatch in
      - First circuit
      - 4× area on every mirror and amplifier MOS
-     - Kept sizes
+     - Attempt 3
    * - whole core
      - 3.38 %
      - 2.72 %
@@ -382,19 +379,21 @@ The core's share was then split further with its operating point alone. The core
      - 0.55 %
      - 0.58 %
 
-The two npn13G2 arrays hold the largest shares, because the kit draws the area of every npn13G2 instance with a 10 % sigma whatever its size, so only more units lower them. The 50 dummy units of the drawn arrays already cost 17 % of a whole-circuit run (CI cost row above), and twice the active units would take CI past its 150 CPU-minutes. The amplifiers' shares come mostly from their PMOS mirror loads, whose offset outweighs the weak-inversion pairs', and the bias bank's from its PMOS copies of the PTAT unit rather than from its NMOS sinks (4× area on the sinks alone left 1.09 %).
+The two npn13G2 arrays hold the largest shares, because the kit draws the area of every npn13G2 instance with a 10 % sigma whatever its size, so only more units lower them. The 50 dummy units of the drawn arrays already cost 17 % of a whole-circuit run (CI cost row above), and twice the active units would add about as much again, where CI had 7 CPU-minutes left of its 150 (143.2 in the run of c0577d3). The amplifiers' shares come mostly from their PMOS mirror loads, whose offset outweighs the weak-inversion pairs', and the bias bank's from its PMOS copies of the PTAT unit rather than from its NMOS sinks (4× area on the sinks alone left 1.09 %).
 
 Three attempts were made on the other blocks, each measured outside CI:
 
 1. Comparators, schematic, whole circuit at tt, 27 °C with mismatch in the comparators only (30 seeds each). The first circuit gives 1.12 %. A 3/8 µm mirror (4× area) gives 0.73 %, but the mean delay share rises from 5.74 % to 7.49 %, above the 7 % of comparator_delay_share. A 3/8 µm mirror with a 16/3 µm pair gives 0.49 % at 8.58 %, and a 1.5/16 µm mirror 0.66 % at 7.96 %. A 1.5/8 µm mirror gives 0.75 % with delay shares of 6.58, 6.29 and 6.33 % at tt, slow_cold and fast_hot, but its higher gate voltage lifts the stage node, and the saturation row at slow_cold fell from -2.1 to -24.5 mV on xlow.xm4. None was kept, so the comparators stay at about 1.2 %, against their 0.7 % budget.
 2. Core, every mirror and amplifier MOS at 4× area and the same W/L (the table's middle column). The spread falls to 2.72 %, but pm_ptat drops from 57.2° to 36.7° at tt, below its 45°, because of the input capacitance of a 20/20 µm amplifier pair on the high-impedance top1 and top8 nodes. With the pair back at 10/10 µm the margin is 55.4°.
-3. Core at the kept sizes: amplifier loads 4/20 µm, ptat mirror 6/20 µm, vref mirror 8/15 µm and the bias bank's PMOS copies 3/20 µm, with their bias copies scaled alike; the amplifier pairs and the bank's NMOS sinks keep their sizes. The oscillator's sink units go from 5/20 to 10/40 µm, because with mismatch in relaxosc only (whole circuit, 12 to 14 seeds a variant) the sink gives 0.44 % where the first circuit gave 0.92 %, while 4× area on the charge source changed nothing (0.93 %). On the extracted core pm_ptat is 54.5°, 56.6° and 52.3° at tt, slow_cold and fast_hot and pm_ref 77.0° at tt and 76.5° at fast_hot, and the start-up at slow_cold takes 104 µs (84 µs before), 71.9 µs at ff, -25 °C, 1.62 V (57.4 µs before), all against 200 µs (signoff sim outside CI). The drawn core grows from 0.091 to 0.124 mm². In quadrature with the comparators' 1.2 % the estimate is 3.1 %.
+3. Core and oscillator: amplifier loads 4/20 µm, ptat mirror 6/20 µm, vref mirror 8/15 µm and the bias bank's PMOS copies 3/20 µm, with their bias copies scaled alike, the amplifier pairs and the bank's NMOS sinks at their sizes (the table's last column), and the oscillator's sink units at 10/40 µm. With mismatch in relaxosc only (whole circuit, 12 to 14 seeds a variant) the larger sink gave 0.44 % where the first circuit gives 0.92 %, while 4× area on the charge source changed nothing (0.93 %). On the extracted core pm_ptat was 54.5°, 56.6° and 52.3° at tt, slow_cold and fast_hot, the start-up at slow_cold took 104 µs (84 µs before), and the record of 200 samples (make record-spread on 8b94ff2, outside CI) gave 3.40 % with a 95 % upper bound of 3.71 %, still above 3.2 %. The attempt was not kept, because its CI run (.ci/run on a clean clone of 8d060e1) failed: oxide_power_up reached 3.333 V on the reference amplifier's output NMOS at fast_hot (3.230 V before, limit 3.3 V), as the larger gate banks delay the bias of that amplifier while its output sits at VDD; the start-up fault left the core with no start at all within 400 µs, so the start-up bench gave no figure and the fault counted as not caught; and CI took 170 CPU-minutes against 150. The sink's 2,800 µm² gate bank also slowed the settling of every whole-circuit run: with the settle decks still loading IDIS with a 5/20 µm replica, the supply bench at tt, 105 °C, 1.8 V gave no figure, and with the replica mended a run at slow_cold, 105 °C, 3.3 V needed a sixth rising edge. Its trimmed-error record, outside CI on the same circuit, held 90 samples made in 51 minutes on 8 cores (worst 0.713 °C).
 
-The record of 200 samples of the kept circuit (make record-spread on 8b94ff2, records/spread.txt) gives 3.40 %, with a 95 % upper bound of 3.71 %, against 3.79 % and 4.13 % before. The plan's 3.2 % is not reached. What remains is held by the two npn13G2 arrays (about 1.9 % each), which need more units and so more CI time than the budget allows, and by the comparators, whose larger devices cost the delay-share row or the saturation row. The budget stays open in signoff/pending with this figure.
+The circuit therefore keeps its first sizes, with 3.79 % in the record of 200 samples (records/spread.txt), and the plan's 3.2 % stays open in signoff/pending. What holds the spread is the two npn13G2 arrays (about 1.9 % each), which need more units and so more CI time than the budget leaves, the comparators, whose larger devices cost the delay-share row or the saturation row, and the matched MOS of the core, whose larger gate banks cost the power-up oxide row and the start-up.
 
-In the 200-sample record of the kept circuit the comparator delay takes 2.2 to 9.4 % of the period (4·t_d), against 5.98 % without mismatch, and 46 samples lie above the 7 % budget that comparator_delay_share holds at the corners. A share that does not change with temperature is removed by the trim, and trim_error_mismatch judges what is left on ten samples (0.62 °C at most). The trimmed record of 90 samples of the kept circuit (records/trim.txt, other seeds of the same kind) has no sample above 1 °C, its worst at 0.713 °C.
+In the same 200-sample record the comparator delay takes 2.4 to 9.2 % of the period (4·t_d), against 5.997 % without mismatch, and 49 samples lie above the 7 % budget that comparator_delay_share holds at the corners. A share that does not change with temperature is removed by the trim, and trim_error_mismatch judges what is left on ten samples (0.62 °C at most). The trimmed record of 60 samples (records/trim.txt, other seeds of the same kind) has no sample above 1 °C, its worst at 0.724 °C.
 
 Power
 -----
 
 The first circuit drew 8.103 µW at tt, 1.8 V, 27 °C (CI runs of 46a2ee4 and c0577d3), above the 8 µW stretch row. Of the 4.5 µA drawn from VDD, the sink's 0.6 µA flowed through the dummy leg for the whole charge half of each period, 0.3 µA on average, although nothing on VDD needs it there. The dummy load now hangs from VDDD, so that half of the sink current costs 1.2 V instead of 1.8 V. The power bench gives 7.918 µW (signoff sim at tt outside CI, extracted core), with the frequency at 27 °C moved from 100.640 to 100.634 kHz and vddd_shift at slow_cold from 0.243 to 0.229 °C. With VDDD absent the steering switches are open, so the dummy leg draws nothing. The reference-ready hold draws 15 nA from VDDD (18 nW) and was left as it is.
+
+The change cost part of the supply margin. The frequency used to fall slightly with VDD and now rises slightly, and the steepest neighbour slope of the supply bench went from 0.085, 0.074 and 0.080 °C/V to 0.120, 0.107 and 0.138 °C/V at tt, slow_cold and fast_hot (CI runs of c0577d3 and bc00a76), each at 105 °C between 3.3 and 3.6 V, against the specification's 1 °C/V. A likely cause is that the dummy node, and with it the sink's cascode, used to follow VDD through the charge half of each period, which offset part of the circuit's other supply dependence, but this was not isolated. vddd_shift fell to 0.157, 0.229 and 0.091 °C.

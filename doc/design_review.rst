@@ -215,7 +215,7 @@ The landed first circuit was read device by device and run outside CI on the sch
    * - C6
      - A single period cannot resolve 0.1 °C, because the period jitter from the comparators and the reference is 3 to 7 ns at 27 °C against 3.3 ns for 0.1 °C.
      - minor
-     - The datasheet gives the estimate from .noise: 15.3 ns of white period jitter at 27 °C, and with the flicker of the reference and the charge current about 1,000 periods (10 ms) for 0.1 °C at 27 °C. A threshold error lengthens both ramps, which the plan's figure left out.
+     - The datasheet gives the estimate from .noise: 14.8 ns of white period jitter at 27 °C, and with the flicker of the reference and the charge current about 20,000 periods for 0.1 °C (0.13 °C over 1,000). A threshold error lengthens both ramps, which the plan's figure left out.
      - Datasheet, period jitter section; design notes.
    * - C7
      - With VDDD 10 µs after VDD at tt, OUT gave four pulses 0.1 µs wide while VH was below 0.03 V.
@@ -233,10 +233,10 @@ The landed first circuit was read device by device and run outside CI on the sch
      - The dummy PMOS has its gate on VSS, so the dummy node stays within a few tens of mV of VDDD and xm20 keeps 790 mV. With VDDD absent both steering switches are open and the leg draws nothing. The pulses are the sink's own current and do not change the capacitor's.
      - Rows power and power_stretch at tt, saturation at both extreme corners (xm20 is judged as a cascode), oxide_vddd_off, vddd_shift and vddd_sequence.
    * - C10
-     - The frequency spread was 3.79 % over 200 samples against the plan's 3.2 %. Enlarging the matched devices adds gate capacitance to the PTAT loop and to the reference's drive node, and the sink's gate bank slows IDIS at start-up.
+     - The frequency spread was 3.79 % over 200 samples against the plan's 3.2 %. Enlarging the matched devices adds gate capacitance to the PTAT loop, to the reference's drive node and, in the oscillator, to IDIS.
      - minor
-     - Larger amplifier loads, mirrors and bank copies in the drawn core and larger sink units in the oscillator, with the amplifier pairs kept at 10/10 µm because a 20/20 µm pair took pm_ptat to 36.7° (design notes, Frequency spread by block).
-     - Rows pm_ptat and pm_ref at every corner, startup and startup_crossing, freq_spread, and the spread record.
+     - None kept. Larger amplifier loads, mirrors, bank copies and sink units gave 3.40 % but, in their CI run, took oxide_power_up to 3.333 V at fast_hot, left the planted start-up fault with no start at all and took CI to 170 CPU-minutes. A 20/20 µm amplifier pair took pm_ptat to 36.7°, and larger comparator devices cost comparator_delay_share or the saturation margin (design notes, Frequency spread by block). The budget stays open in signoff/pending.
+     - Rows freq_spread, oxide_power_up, pm_ptat, comparator_delay_share and the start-up fault; the spread record.
 
 The second review of the plan left three cases open, and they are answered as follows.
 
