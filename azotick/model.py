@@ -8,7 +8,6 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from . import fit, runs, trim
-from .benches import sweep
 from .waveform import WaveformError, crossings, read_columns, ramp_slopes, read_wrdata, threshold_timing
 
 TEMPERATURES = [-25, -10, 0, 20, 40, 60, 80, 100, 105]
@@ -44,9 +43,13 @@ def block(folder, header, netlist, temp, vdd, vddd, period):
     folder = Path(folder)
     passed = runs.whole_circuit(folder, runs.OSC_DECK, header, netlist, tstop=BLOCK_PERIODS * period,
                                 temp=temp, vdd=vdd, vddd=vddd)
-    core = runs.operating_point(folder / "core" / "settle.raw")
+    return terms(passed, runs.operating_point(folder / "core" / "settle.raw"), temp, vdd, vddd)
+
+
+def terms(passed, core, temp, vdd, vddd):
+    """ΔV from the core's operating point, and slope and delay from the last whole capacitor cycle of a run."""
     try:
-        times, (out, vh, vl, ramp, reset, set_) = read_columns(passed / "out.txt", runs.OSC_COLUMNS)
+        times, (out, vh, vl, ramp, reset, set_) = read_columns(Path(passed) / "out.txt", runs.OSC_COLUMNS)
         timing = threshold_timing(times, ramp, vh, vl, reset, set_, vddd / 2)
         charge, discharge = ramp_slopes(times, ramp, vh, vl)
     except WaveformError as error:
@@ -144,10 +147,15 @@ def bench():
     header, netlist, folder = runs.signoff_paths()
     vdd, vddd = runs.corner_value("vdd"), runs.corner_value("vddd")
 
-    # transistors first, since their periods set the block runs' lengths
-    periods = sweep(header, netlist, folder, TEMPERATURES, vdd, vddd, prefix="transistor")
-    blocks = [block(folder / runs.folder_name("block", temp), header, netlist, temp, vdd, vddd, period.seconds)
-              for temp, period in zip(TEMPERATURES, periods)]
+    # the transistor runs give the temperature terms from their last capacitor cycle, so the
+    # oscillator is not run twice at a temperature; only the core is settled once more for its thresholds
+    periods, blocks = [], []
+    for temp in TEMPERATURES:
+        guess = runs.scaled(periods[-1], TEMPERATURES[len(periods) - 1], temp) if periods else None
+        place = folder / runs.folder_name("transistor", temp)
+        measured, _, passed = runs.settled_run(place, header, netlist, temp, vdd, vddd, guess)
+        periods.append(measured)
+        blocks.append(terms(passed, runs.operating_point(place / "core" / "settle.raw"), temp, vdd, vddd))
     near = min(range(len(TEMPERATURES)), key=lambda index: abs(TEMPERATURES[index] - TNOM))
     guess = runs.scaled(periods[near], TEMPERATURES[near], TNOM).seconds
     supply_blocks = [block(folder / runs.folder_name("block", TNOM, vdd=volts), header, netlist, TNOM, volts, vddd, guess)

@@ -272,7 +272,13 @@ OSC_COLUMNS = 6
 
 
 def oscillation(folder, header, netlist, temp, vdd, vddd, guess=None, timing=False):
-    """Settled period of OUT from one whole-circuit run, with the threshold timing of its last capacitor cycle if asked.
+    """Settled period of OUT from one whole-circuit run, with the threshold timing of its last capacitor cycle if asked."""
+    measured, thresholds, _ = settled_run(folder, header, netlist, temp, vdd, vddd, guess, timing)
+    return measured, thresholds
+
+
+def settled_run(folder, header, netlist, temp, vdd, vddd, guess=None, timing=False):
+    """As oscillation, with the folder of the run that passed.
 
     The run stops where guess expects the period to have settled; without a guess it expects the
     slowest corner's period. If it is too short or not settled there, it is made again at the full
@@ -281,13 +287,14 @@ def oscillation(folder, header, netlist, temp, vdd, vddd, guess=None, timing=Fal
     settings = {"temp": temp, "vdd": vdd, "vddd": vddd, "accept": lambda place: measure(place, vddd, timing)}
     length = run_length(guess or first_guess(temp))
     try:
-        return measure(whole_circuit(folder, OSC_DECK, header, netlist, tstop=length, **settings), vddd, timing)
+        place = whole_circuit(folder, OSC_DECK, header, netlist, tstop=length, **settings)
+        return (*measure(place, vddd, timing), place)
     except (TooShort, Unsettled) as error:
         if length >= full_length(temp):
             raise SimulationError(str(error)) from None
     try:
-        place = Path(folder) / "full"
-        return measure(whole_circuit(place, OSC_DECK, header, netlist, tstop=full_length(temp), **settings), vddd, timing)
+        place = whole_circuit(Path(folder) / "full", OSC_DECK, header, netlist, tstop=full_length(temp), **settings)
+        return (*measure(place, vddd, timing), place)
     except (TooShort, Unsettled) as error:
         raise SimulationError(str(error)) from None
 
