@@ -314,7 +314,7 @@ Core
 Model
 -----
 
-model/azotick.va integrates phase at f = 1/(2·ΔV/S + 4·t_d), where ΔV is VH - VL, S the mean ramp slope of the capacitor (the harmonic mean of the charge and discharge slopes, so that 2·ΔV/S is the time of both ramps) and t_d the mean delay of the two comparators. The model bench takes ΔV from the core's operating point under its loads, and S and t_d from one capacitor cycle of the oscillator after the first, each at the nine temperatures of the agreement row. S is fitted over the middle half of each ramp, clear of the comparators' kickback on the thresholds. Each term is a cubic in temperature about 27 °C. Its largest miss at the nine points is below 10 µV for ΔV, 7 V/s (0.01 %) for S and 14 ps for t_d at every corner.
+model/azotick.va integrates phase at f = 1/(2·ΔV/S + 4·t_d), where ΔV is VH - VL, S the mean ramp slope of the capacitor (the harmonic mean of the charge and discharge slopes, so that 2·ΔV/S is the time of both ramps) and t_d the mean delay of the two comparators. The model bench takes ΔV from the core's operating point under its loads, and S and t_d from the last whole capacitor cycle of the transistor run at each of the nine temperatures of the agreement row (from commit fa54d29; before it, from a second oscillator run of one capacitor cycle after the first, which took the fault step of CI 214 s longer in wall time). S is fitted over the middle half of each ramp, clear of the comparators' kickback on the thresholds. Each term is a cubic in temperature about 27 °C. Its largest miss at the nine points is below 10 µV for ΔV, 7 V/s (0.01 %) for S and 14 ps for t_d at every corner.
 
 The model runs about 0.8 % faster than the transistors at every temperature (tt: 99.30 kHz against 98.47 kHz at 20 °C), because the transistor period holds more than the two ramps and four delays. The thresholds seen by the running comparators carry kickback, and the ramp bends near each threshold. The offset is nearly constant, so the two-point trim removes it, and the trimmed residual curves agree within 0.035 °C at tt, 0.026 °C at slow_cold and 0.033 °C at fast_hot (model bench runs of make sweep, record in model/sweep/record.txt).
 
