@@ -3,7 +3,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sweep test pytest signoff cases layout
+.PHONY: all sweep test pytest signoff cases layout reference
 
 all: sweep
 
@@ -26,6 +26,11 @@ signoff: layout
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py
+	$(PYTHON) tests/cases/make_trim_cases.py
+
+# outside CI: CPU time of the osc run at tt of commit 7f8134f, rerun alone, which CI's CPU time is budgeted against
+reference:
+	$(PYTHON) tools/reference.py --signoff $(SIGNOFF) --klayout-python $(KLAYOUT_PYTHON)
 
 # records of runs too long for CI; each runs signoff sim and writes its summary under records/
 
@@ -56,4 +61,4 @@ record-trim: layout
 	$(call record,trim,$(SIGNOFF) sim signoff/azotick.toml trim --corner tt --samples $(TRIM_SAMPLES) -j $(RECORD_JOBS) --out $(TRIM_RUN),$(TRIM_RUN),--samples $(TRIM_SAMPLES) --out $(TRIM_RECORD) --note "$(TRIM_NOTE)")
 
 record-supply: layout
-	$(call record,supply,$(SIGNOFF) sim signoff/azotick.toml supply --corner $(RECORD_CORNERS) -j $(RECORD_JOBS) --out build/signoff/record_supply,build/signoff/record_supply,--corners $(RECORD_CORNERS) --out records/supply)
+	$(call record,supply,AZOTICK_EVERY_SUPPLY=1 $(SIGNOFF) sim signoff/azotick.toml supply --corner $(RECORD_CORNERS) -j $(RECORD_JOBS) --out build/signoff/record_supply,build/signoff/record_supply,--corners $(RECORD_CORNERS) --out records/supply)

@@ -1,14 +1,18 @@
 """Command benches of the sensor: trim, supply and VDDD sensitivity, run by signoff per corner and sample."""
 
 import argparse
+import os
 import sys
 
 from . import runs, trim
 
-# 25 C steps find the bow's extremes within a few hundredths of a degree, at half the runs of 10 C steps
-TRIM_TEMPERATURES = [-25, 0, 25, 50, 75, 100, 105]
+TRIM_TEMPERATURES = list(trim.GRID)
 SUPPLY_TEMPERATURES = [-25, 27, 105]
 SUPPLIES = [1.62, 1.8, 2.5, 3.3, 3.6]
+# CI takes the five supplies at 27 C and only the range's end points and the corner's own supply at
+# the temperature ends; the supply record sets this variable to take all five at every temperature
+SUPPLY_TNOM = 27
+EVERY_SUPPLY = "AZOTICK_EVERY_SUPPLY"
 VDDD_LOW, VDDD_HIGH = 1.08, 1.32
 
 
@@ -22,7 +26,7 @@ def sweep(header, netlist, folder, temperatures, vdd, vddd, prefix="trim"):
 
 
 def osc_bench():
-    header, netlist, folder = runs.signoff_paths()
+    header, netlist, folder = runs.bench_paths()
     temp, vdd, vddd = runs.corner_value("temp"), runs.corner_value("vdd"), runs.corner_value("vddd")
     measured, timing = runs.oscillation(folder / runs.folder_name("osc", temp), header, netlist, temp, vdd, vddd, timing=True)
     print(f"# settled period {measured.seconds * 1e6:.5f} us at {temp:g} C, VDD {vdd:g} V, VDDD {vddd:g} V")
@@ -35,7 +39,7 @@ def osc_bench():
 
 
 def trim_bench():
-    header, netlist, folder = runs.signoff_paths()
+    header, netlist, folder = runs.bench_paths()
     vdd, vddd = runs.corner_value("vdd"), runs.corner_value("vddd")
     frequencies = [period.frequency for period in sweep(header, netlist, folder, TRIM_TEMPERATURES, vdd, vddd)]
     errors = trim.residuals(TRIM_TEMPERATURES, frequencies)
@@ -62,21 +66,30 @@ def supply_sweep(header, netlist, folder, temp, supplies, vddd, guess):
     return frequencies, first
 
 
+def supply_plan(vdd, every=False):
+    """Supplies at each temperature of the supply bench, the corner's own first, since it sets the others' length."""
+    plan = {}
+    for temp in SUPPLY_TEMPERATURES:
+        chosen = SUPPLIES if every or temp == SUPPLY_TNOM else [SUPPLIES[0], SUPPLIES[-1]]
+        plan[temp] = [vdd] + [volts for volts in chosen if volts != vdd]
+    return plan
+
+
 def supply_bench():
-    header, netlist, folder = runs.signoff_paths()
+    header, netlist, folder = runs.bench_paths()
     vdd, vddd = runs.corner_value("vdd"), runs.corner_value("vddd")
-    supplies = [vdd] + [volts for volts in SUPPLIES if volts != vdd]
+    plan = supply_plan(vdd, every=os.environ.get(EVERY_SUPPLY) == "1")
     sweeps, previous = {}, None
     for temp in SUPPLY_TEMPERATURES:
         guess = runs.scaled(previous[1], previous[0], temp) if previous else None
-        sweeps[temp], first = supply_sweep(header, netlist, folder, temp, supplies, vddd, guess)
+        sweeps[temp], first = supply_sweep(header, netlist, folder, temp, plan[temp], vddd, guess)
         previous = (temp, first)
 
     # the chord at the corner's own supply stands in for the 0 and 100 C trim, whose slope
     # differs from it by the trimmed bow (below 0.5 %), and saves two runs
     cold, hot = SUPPLY_TEMPERATURES[0], SUPPLY_TEMPERATURES[-1]
     fit = trim.fit([cold, hot], [sweeps[cold][vdd], sweeps[hot][vdd]], cold, hot)
-    value, (temp, low, high) = trim.supply_sensitivity(sweeps, fit)
+    value, (temp, low, high) = trim.supply_sensitivity(sweeps, fit, plan)
 
     print(f"# reading through {cold:g} and {hot:g} C at VDD {vdd:g} V, {fit.slope / 1e3:.5f} kHz/C")
     print("# temp_c  vdd_v  freq_khz  shift_c  step_c_per_v")
@@ -94,7 +107,7 @@ def supply_bench():
 
 
 def vddd_bench():
-    header, netlist, folder = runs.signoff_paths()
+    header, netlist, folder = runs.bench_paths()
     vdd = runs.corner_value("vdd")
     points = [trim.TRIM_LOW, trim.TRIM_HIGH]
     slope = sweep(header, netlist, folder, points, vdd, VDDD_LOW, prefix="slope")

@@ -42,7 +42,7 @@ def main(argv=None):
     parser.add_argument("--ramp", action="store_true", help="the deck ramps its own supplies, so no operating point is set")
     options = parser.parse_args(argv)
     try:
-        header, netlist, folder = runs.signoff_paths()
+        header, netlist, folder = runs.bench_paths()
         template = runs.ROOT / options.deck
         if options.ramp:
             passed = runs.ngspice_retried(folder / "deck", runs.deck(template, header, netlist, **swept(template)))

@@ -14,7 +14,8 @@ RAILS = frozenset({"0", "vdd", "vddd"})
 HELD_CELLS = {"core", "relaxosc"}
 CHUNK = 40
 
-# the first period after the start is discarded
+# a run of 4.82 periods of the slowest corner, which starts above VH; its first 30 %, the first period, is discarded
+RUN_PERIODS = 4.82
 WINDOW_START = 0.3
 
 # a device that never carries this much is idle (start-up devices and keepers that are off)
@@ -445,7 +446,7 @@ def simulate(folder, header, given, mos, held):
                             f"{runs.VH_WINDOW[0]:g} to {runs.VH_WINDOW[1]:g} V")
     names = vectors(mos, held)
     lines, count = control(names)
-    tstop = runs.full_length(temp)
+    tstop = RUN_PERIODS * runs.slowest_period(temp)
     text = runs.deck(HEADROOM_DECK, header, given, runs.start_lines(core, vddd) + lines, tstop=tstop)
     passed = runs.ngspice_retried(folder / "run", text)
     chunks = [names[index:index + CHUNK] for index in range(0, len(names), CHUNK)]

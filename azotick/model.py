@@ -49,7 +49,7 @@ def block(folder, header, netlist, temp, vdd, vddd, period):
 def terms(passed, core, temp, vdd, vddd):
     """ΔV from the core's operating point, and slope and delay from the last whole capacitor cycle of a run."""
     try:
-        times, (out, vh, vl, ramp, reset, set_) = read_columns(Path(passed) / "out.txt", runs.OSC_COLUMNS)
+        times, (out, vh, vl, ramp, reset, set_, _) = read_columns(Path(passed) / "out.txt", runs.OSC_COLUMNS)
         timing = threshold_timing(times, ramp, vh, vl, reset, set_, vddd / 2)
         charge, discharge = ramp_slopes(times, ramp, vh, vl)
     except WaveformError as error:
@@ -144,7 +144,7 @@ def figures(parameters):
 
 
 def bench():
-    header, netlist, folder = runs.signoff_paths()
+    header, netlist, folder = runs.bench_paths()
     vdd, vddd = runs.corner_value("vdd"), runs.corner_value("vddd")
 
     # the transistor runs give the temperature terms from their last capacitor cycle, so the

@@ -10,6 +10,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from . import trim
+
 CONFIDENCE = 0.95
 VALUE_COLUMNS = ("row", "where", "value", "unit", "netlist")
 SAMPLE_FOLDER = re.compile(r"_sample_(\d+)$")
@@ -268,6 +270,10 @@ def trim_worst(text):
     error = printed(text, "error_c")
     if not rows or error is None:
         raise RecordError("no residual table or no error_c")
+    try:
+        trim.check_grid([row[0] for row in rows])
+    except trim.TrimError as problem:
+        raise RecordError(str(problem)) from None
     value, where = worst([row[2] for row in rows], [row[0] for row in rows])
     if abs(abs(value) - error) > 1e-3:
         raise RecordError(f"the table's worst residual {value:+.4f} C disagrees with error_c = {error}")
@@ -313,7 +319,8 @@ def trim_record(options):
     value, (sample, where) = worst([value for _, value, _ in found], [(sample, where) for sample, _, where in found])
     lines += [f"worst_c = {value:+.4f}", f"worst_at = sample {sample}, {where:g} C", f"mean_c = {statistics.fmean(sizes):.4f}",
               f"over_1c = {sum(size > 1 for size in sizes)}", f"over_2c = {sum(size > 2 for size in sizes)}"]
-    lines.append("# each sample's worst is its residual of largest magnitude over -25, 0, 25, 50, 75, 100 and 105 C; "
+    grid = ", ".join(f"{temperature:g}" for temperature in trim.GRID[:-1])
+    lines.append(f"# each sample's worst is its residual of largest magnitude over {grid} and {trim.GRID[-1]:g} C; "
                  "mean_c is the mean of their magnitudes")
     lines += failures(failed)
     write(options.out.with_suffix(".txt"), lines)

@@ -3,18 +3,19 @@
 import os
 import re
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
-from .waveform import PERIOD_TOLERANCE, TooShort, Unsettled, WaveformError, read_columns, settled_period, threshold_timing
+from .netlist import NetlistError, write_without_shorted
+from .waveform import (PERIOD_TOLERANCE, STEP_NOISE, THREE_PERIODS, TWO_PERIODS, TooShort, Unsettled, WaveformError,
+                       halfway_down, read_columns, settled_period, threshold_timing)
 
 ROOT = Path(__file__).resolve().parent.parent
 OSC_DECK = ROOT / "benches" / "osc.sp"
 SETTLE_DECK = ROOT / "benches" / "settle.sp"
 CORE_PORTS = ("vh", "vl", "ichg", "idis", "itailh", "itaill", "iloadh", "iloadl")
 
-# the capacitor starts this far above VH with the latch reset, so it discharges first and the
-# first rising edge of OUT, which ends the discarded first period, comes after half a period
+# the headroom deck starts the capacitor this far above VH with the latch reset, so it discharges first
 START_ABOVE_VH = 0.02
 FAILURE = re.compile(r"(?im)^.*(\berror\b|timestep too small|simulation\(s\) aborted|no such vector).*$")
 
@@ -33,6 +34,22 @@ def signoff_paths():
         if not path.is_file():
             raise SimulationError(f"{path} does not exist")
     return header, netlist, folder
+
+
+def bench_paths():
+    """signoff_paths, with the netlist written again without its shorted devices.
+
+    The layout's dummies have every terminal on one net, so they carry no current and hold no
+    charge, but their 600 extra equations cost a quarter of every run (see netlist.without_shorted).
+    """
+    header, given, folder = signoff_paths()
+    try:
+        simulated, dropped = write_without_shorted(given, folder)
+    except NetlistError as error:
+        raise SimulationError(str(error)) from None
+    names = [name for subcircuit in dropped.values() for name in subcircuit]
+    print(f"# {len(names)} shorted devices left out of the simulated netlist {simulated}")
+    return header, simulated, folder
 
 
 def corner_value(name):
@@ -101,11 +118,13 @@ def settle_core(folder, header, netlist, **parameters):
     return operating_point(Path(folder) / "settle.raw")
 
 
-def start_lines(core, vddd):
+def start_lines(core, vddd, midway=False, dummy_side=None):
     """.ic lines that start the whole circuit from the core's operating point.
 
     Core ports are nets of the top level, inner nodes sit under xdut.xcore, and the rppd thermal nodes
-    (.dt) are left free. The capacitor starts just above VH with the latch reset, so it discharges first.
+    (.dt) are left free. The latch starts reset, so the capacitor discharges first, from just above VH
+    or, with midway, from halfway between the thresholds. dummy_side, when given, starts the floating
+    node between the sink's dummy switch and its cascode where a running oscillator has it at that point.
     """
     lines = []
     for node, value in sorted(core.items()):
@@ -116,15 +135,18 @@ def start_lines(core, vddd):
     missing = [port for port in CORE_PORTS if port not in core]
     if missing:
         raise SimulationError(f"the core's operating point lacks {', '.join(missing)}")
-    lines.append(f".ic v(xdut.xosc.vc)={core['vh'] + START_ABOVE_VH:.6g}")
+    start = (core["vh"] + core["vl"]) / 2 if midway else core["vh"] + START_ABOVE_VH
+    lines.append(f".ic v(xdut.xosc.vc)={start:.6g}")
     lines.append(f".ic v(xdut.q)=0 v(xdut.xosc.qb)={vddd:g}")
+    if dummy_side is not None:
+        lines.append(f".ic v(xdut.xosc.dummy_side)={dummy_side:.6g}")
     return lines
 
 
 VH_WINDOW = (0.5, 0.7)
 
 
-def whole_circuit(folder, template, header, netlist, accept=None, **parameters):
+def whole_circuit(folder, template, header, netlist, accept=None, start=None, **parameters):
     """Run a whole-circuit deck from the core's operating point; returns the folder of the run that passed.
 
     Parameters left out are the corner's, from the header. accept judges a fallback run (see ngspice_retried).
@@ -136,7 +158,7 @@ def whole_circuit(folder, template, header, netlist, accept=None, **parameters):
     if not VH_WINDOW[0] < core["vh"] < VH_WINDOW[1]:
         raise SimulationError(f"{folder / 'core'}: VH is {core['vh']:.4g} V at the core's operating point, "
                               f"outside {VH_WINDOW[0]:g} to {VH_WINDOW[1]:g} V")
-    return ngspice_retried(folder, deck(template, header, netlist, start_lines(core, vddd), **parameters), accept)
+    return ngspice_retried(folder, deck(template, header, netlist, start_lines(core, vddd, **(start or {})), **parameters), accept)
 
 
 CONTROL = re.compile(r"(?im)^\.control[ \t]*$")
@@ -184,18 +206,21 @@ def step_limited(text):
     return changed
 
 
-FALLBACKS = [("trap", trapezoidal), ("step", step_limited)]
+# the step-limited run keeps gear integration and lands within 12 ppm of an uncollapsed run, where
+# trapezoidal runs came out 46 to 50 ppm slow, so it goes first (design notes)
+FALLBACKS = [("step", step_limited), ("trap", trapezoidal)]
 
 
 def ngspice_retried(folder, text, accept=None):
     """Run a deck, and again under each fallback while the time step collapses.
 
     Returns the folder of the run that passed. The PTAT core's npn devices stall the step at
-    some comparator edges under one set of tolerances and pass under another, and the periods
-    of runs that pass agree within 0.02 %. A fallback run that completes is handed to accept, when
-    given, which raises Unsettled where its periods disagree, and the next fallback is then tried: one
-    trapezoidal run gave a last period 0.68 % short where the step-limited run of the same deck settled
-    (design notes). The run as written is judged by its caller alone.
+    some comparator edges under one set of tolerances and pass under another. A step-limited run
+    lands within about 12 ppm of the run as written, a trapezoidal one within about 50 ppm. A fallback
+    run that completes is handed to accept, when given, which raises Unsettled where its periods
+    disagree, and the next fallback is then tried: one trapezoidal run gave a last period 0.68 % short
+    where the step-limited run of the same deck settled (design notes). The run as written is judged
+    by its caller alone.
     """
     attempts = [(Path(folder), lambda text: text)] + [(Path(folder) / name, change) for name, change in FALLBACKS]
     failure = None
@@ -219,43 +244,65 @@ def ngspice_retried(folder, text, accept=None):
 
 # the slowest corner's period at 300 K; periods scale near 1/T, so this bounds a run's period
 SLOWEST_PERIOD = 12.5e-6
-# the first rising edge comes about half a period after the start (0.515 periods at tt and fast_hot)
-FIRST_RISE = 0.52
-# a run stops this far past its last expected rising edge, in periods, which holds a guess 8 % short
-RUN_MARGIN = 0.3
-# the settled check needs the first rising edge and three whole periods; hot runs need one more
-FEWEST_RISES, MOST_RISES = 4, 5
-# a like run whose last compared periods still differed by more than this share of the settled
-# check's tolerance is expected to need one more edge, since a miss costs a whole second run
+# a run starts halfway down a discharge, so the first rising edge comes after a quarter period (0.250 to 0.251)
+FIRST_RISE = 0.26
+# a run stops this far past its last expected rising edge, in periods, which holds a guess 5 % short
+RUN_MARGIN = 0.2
+# rising edges of the longest run that a bench makes when its guess falls short
+MOST_RISES = 5
+# two whole periods settle within STEP_NOISE only near 27 C, where the first whole period after a
+# midway start lies within 6 ppm of the settled one at tt and slow_cold; elsewhere it lies 10 to 75 ppm out
+TNOM, TWO_PERIOD_SPAN = 27.0, 10.0
+# a like run whose last compared periods still differed by more than this share of what the settled
+# check allowed at that edge is expected to need one more edge, since a miss costs a whole second run
 CLOSE_SHARE = 0.5
 # the frequency rises as about T^0.93 at every corner; guesses take a smaller exponent toward a hotter
 # run and a larger one toward a colder run, so that both err toward longer runs
 HOTTER_EXPONENT, COLDER_EXPONENT = 0.85, 1.0
+# the sink's dummy node halfway down a discharge: 0.418 V at 27 C, rising 0.80 to 0.87 mV/K, within
+# 6 mV of this line at tt, slow_cold and fast_hot from -25 to 105 C
+DUMMY_SIDE_TNOM, DUMMY_SIDE_SLOPE = 0.418, 0.84e-3
 
 
 @dataclass(frozen=True)
 class Guess:
-    """What a run expects: its settled period and the rising edges after which the settled check holds."""
+    """What a run expects: its settled period, the rising edges after which the settled check holds, and
+    the sink's dummy node halfway down a discharge, where the run starts."""
 
     seconds: float
     rises: int
+    dummy_side: float
 
 
 def slowest_period(temp):
     return SLOWEST_PERIOD * 300 / (temp + 273.15)
 
 
+def fewest_rises(temp):
+    """The rising edges that a first run, or one after a like run at its own temperature, expects at least:
+    two whole periods near 27 C, three elsewhere."""
+    return TWO_PERIODS if abs(temp - TNOM) <= TWO_PERIOD_SPAN else THREE_PERIODS
+
+
 def first_guess(temp):
     """The guess of a run with no like run before it: the slowest corner's period and the fewest edges."""
-    return Guess(slowest_period(temp), FEWEST_RISES)
+    return Guess(slowest_period(temp), fewest_rises(temp), DUMMY_SIDE_TNOM + DUMMY_SIDE_SLOPE * (temp - TNOM))
 
 
 def scaled(measured, temp_from, temp_to):
     """The guess for a run at temp_to from the settled Period of a like run at temp_from (same circuit and corner)."""
     exponent = HOTTER_EXPONENT if temp_to > temp_from else COLDER_EXPONENT
     ratio = ((temp_from + 273.15) / (temp_to + 273.15)) ** exponent
-    close = measured.change > CLOSE_SHARE * PERIOD_TOLERANCE
-    return Guess(measured.seconds * ratio, max(measured.rises + close, FEWEST_RISES))
+    allowed = STEP_NOISE if measured.rises == TWO_PERIODS else PERIOD_TOLERANCE
+    close = measured.change > CLOSE_SHARE * allowed
+    if measured.dummy_side is None:
+        dummy_side = first_guess(temp_to).dummy_side
+    else:
+        dummy_side = measured.dummy_side + DUMMY_SIDE_SLOPE * (temp_to - temp_from)
+    # the first period's offset moves by up to 0.7 ppm/K, so a like run at another temperature does not
+    # tell whether two whole periods will hold, and a miss costs a second run at full length
+    fewest = fewest_rises(temp_to) if temp_to == temp_from else THREE_PERIODS
+    return Guess(measured.seconds * ratio, max(measured.rises + close, fewest), dummy_side)
 
 
 def run_length(guess):
@@ -265,10 +312,10 @@ def run_length(guess):
 
 def full_length(temp):
     """Length that holds the most rising edges that a settled check needs, at the slowest corner's period."""
-    return run_length(Guess(slowest_period(temp), MOST_RISES))
+    return run_length(Guess(slowest_period(temp), MOST_RISES, 0.0))
 
 
-OSC_COLUMNS = 6
+OSC_COLUMNS = 7
 
 
 def oscillation(folder, header, netlist, temp, vdd, vddd, guess=None, timing=False):
@@ -284,8 +331,10 @@ def settled_run(folder, header, netlist, temp, vdd, vddd, guess=None, timing=Fal
     slowest corner's period. If it is too short or not settled there, it is made again at the full
     length in its own folder.
     """
-    settings = {"temp": temp, "vdd": vdd, "vddd": vddd, "accept": lambda place: measure(place, vddd, timing)}
-    length = run_length(guess or first_guess(temp))
+    guess = guess or first_guess(temp)
+    settings = {"temp": temp, "vdd": vdd, "vddd": vddd, "accept": lambda place: measure(place, vddd, timing),
+                "start": {"midway": True, "dummy_side": guess.dummy_side}}
+    length = run_length(guess)
     try:
         place = whole_circuit(folder, OSC_DECK, header, netlist, tstop=length, **settings)
         return (*measure(place, vddd, timing), place)
@@ -301,8 +350,9 @@ def settled_run(folder, header, netlist, temp, vdd, vddd, guess=None, timing=Fal
 
 def measure(folder, vddd, timing=False):
     try:
-        times, (out, vh, vl, ramp, reset, set_) = read_columns(Path(folder) / "out.txt", OSC_COLUMNS)
-        settled = settled_period(times, out, vddd / 2, reference=vh)
+        times, (out, vh, vl, ramp, reset, set_, dummy_side) = read_columns(Path(folder) / "out.txt", OSC_COLUMNS)
+        settled = replace(settled_period(times, out, vddd / 2, reference=vh),
+                          dummy_side=halfway_down(times, ramp, vh, vl, dummy_side))
         return settled, threshold_timing(times, ramp, vh, vl, reset, set_, vddd / 2) if timing else None
     except (TooShort, Unsettled) as error:
         raise type(error)(f"{folder}: {error}") from None

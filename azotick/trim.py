@@ -6,6 +6,9 @@ from dataclasses import dataclass
 TRIM_LOW = 0.0
 TRIM_HIGH = 100.0
 
+# the specification's temperatures for the period; a coarser grid can step over the top of the bow
+GRID = (-25.0, -20.0, -10.0, 0.0, 10.0, 20.0, 30.0, 40.0, 50.0, 60.0, 70.0, 80.0, 90.0, 100.0, 105.0)
+
 
 class TrimError(Exception):
     """The sweep cannot be trimmed."""
@@ -40,6 +43,13 @@ def fit(temperatures, frequencies, low=TRIM_LOW, high=TRIM_HIGH):
     return Trim(low, high, table[low], table[high])
 
 
+def check_grid(temperatures):
+    """Fails unless temperatures are the specification's grid, in order."""
+    if [float(temperature) for temperature in temperatures] != list(GRID):
+        held = ", ".join(f"{temperature:g}" for temperature in temperatures)
+        raise TrimError(f"the temperatures {held} C are not the specification's grid of {len(GRID)}")
+
+
 def residuals(temperatures, frequencies, low=TRIM_LOW, high=TRIM_HIGH):
     """Reading minus temperature at every point, in C."""
     trim = fit(temperatures, frequencies, low, high)
@@ -72,23 +82,25 @@ def supply_slopes(frequencies, trim):
             for low, high in zip(supplies, supplies[1:])]
 
 
-def supply_sensitivity(sweeps, trim):
+def supply_sensitivity(sweeps, trim, plan=None):
     """Steepest reading change per volt between neighbouring supplies, with (temperature, low, high).
 
-    sweeps maps temperature to {volts: frequency}, each over the same supplies. Judging each step
+    sweeps maps temperature to {volts: frequency}. plan maps each temperature to the supplies that its
+    sweep must hold; without it, every sweep must hold the supplies of the coldest. Judging each step
     keeps a steep or reversing step between the end points from being averaged away.
     """
     if not sweeps:
         raise TrimError("no supply sweep")
-    slopes, places, supplies = [], [], None
+    slopes, places = [], []
     for temperature in sorted(sweeps):
         frequencies = sweeps[temperature]
         steps = supply_slopes(frequencies, trim)
-        if supplies is None:
-            supplies = sorted(frequencies)
-        elif sorted(frequencies) != supplies:
+        if plan is None:
+            plan = {other: sorted(frequencies) for other in sweeps}
+        expected = sorted(plan.get(temperature, ()))
+        if sorted(frequencies) != expected:
             held = ", ".join(f"{volts:g}" for volts in sorted(frequencies))
-            raise TrimError(f"the sweep at {temperature:g} C holds {held} V, not {', '.join(f'{volts:g}' for volts in supplies)} V")
+            raise TrimError(f"the sweep at {temperature:g} C holds {held} V, not {', '.join(f'{volts:g}' for volts in expected)} V")
         for (low, high), slope in steps:
             slopes.append(slope)
             places.append((temperature, low, high))

@@ -1,5 +1,6 @@
 """Edge timing of the sensor's square wave, read from an ngspice wrdata file."""
 
+import bisect
 import math
 import os
 from dataclasses import dataclass
@@ -13,6 +14,9 @@ VH_TOLERANCE = 20e-6
 
 # steps up to this size are the solver's scatter (9 ppm seen), so their ratio tells nothing about the decay
 STEP_NOISE = 10e-6
+
+# rising edges that hold the discarded first period and two or three whole periods after it
+TWO_PERIODS, THREE_PERIODS = 3, 4
 
 
 class WaveformError(Exception):
@@ -29,13 +33,17 @@ class Unsettled(WaveformError):
 
 @dataclass(frozen=True)
 class Period:
-    """A settled period; rises and change describe the settling (see settled_period)."""
+    """A settled period; rises and change describe the settling (see settled_period).
+
+    dummy_side is the sink's dummy node halfway down the last discharge, where an oscillator run has it.
+    """
 
     seconds: float
     duty: float
     cycles: int
     rises: int = 0
     change: float = 0.0
+    dummy_side: float | None = None
 
     @property
     def frequency(self):
@@ -170,9 +178,23 @@ def remaining_drift(values):
 
 
 def unsettled(times, rises, tolerance, reference, drift):
-    """Why the period that ends at the last of rises has not settled, or None."""
-    spans = list(zip(rises[-4:-1], rises[-3:]))
+    """Why the period that ends at the last of rises has not settled, or None.
+
+    Four or more rising edges give the last three periods, their decay and VH's means over them.
+    Three give two whole periods and one step with no decay ratio, which must then lie within
+    STEP_NOISE. VH's means are not judged there, because a start halfway down a ramp leaves a
+    charge on the thresholds' filters that moves VH and VL together by up to 100 ppm over the first
+    period while the period itself moves by a few ppm.
+    """
+    last = rises[-4:]
+    spans = list(zip(last, last[1:]))
     periods = [after - before for before, after in spans]
+    if len(periods) == 2:
+        step = abs(periods[1] - periods[0]) / periods[1]
+        if step > STEP_NOISE:
+            return (f"not settled: the two whole periods differ by {step * 1e6:.1f} ppm, above the "
+                    f"{STEP_NOISE * 1e6:g} ppm within which a single step is taken as settled")
+        return None
     change = abs(periods[2] - periods[1]) / periods[2]
     if change > tolerance:
         return f"not settled: the last two periods differ by {change * 1e6:.1f} ppm, above {tolerance * 1e6:g} ppm"
@@ -192,27 +214,48 @@ def settled_period(times, values, level, tolerance=PERIOD_TOLERANCE, reference=N
     """The last whole period between rising edges, once the period has settled within tolerance.
 
     The first rising edge ends the first period, which starts from the held capacitor and is discarded.
-    Of the three whole periods after it, the last two must differ by less than tolerance, and their
+    Of the last three whole periods after it, the last two must differ by less than tolerance, and their
     decay must leave less than tolerance still to come. reference, when given, is VH, whose means
     over the same periods must leave less than drift to come; a plain sample of VH would carry the
-    comparator kickback. The result's rises is the fewest rising edges after which all this held,
+    comparator kickback. Two whole periods are enough where they differ by no more than STEP_NOISE
+    (see unsettled). The result's rises is the fewest rising edges after which all this held,
     so a like run can stop there, and its change is the relative step between the last two periods
     that the check compared at that edge.
     """
     rises = [time for time, direction in crossings(times, values, level) if direction > 0]
-    if len(rises) < 4:
-        raise TooShort(f"{len(rises)} rising edges; the first period and three whole periods after it need four")
+    if len(rises) < TWO_PERIODS:
+        raise TooShort(f"{len(rises)} rising edges; the first period and two whole periods after it need three")
     problem = unsettled(times, rises, tolerance, reference, drift)
     if problem:
         raise Unsettled(problem)
     falls = [time for time, direction in crossings(times, values, level) if direction < 0 and rises[-2] < time < rises[-1]]
     if len(falls) != 1:
         raise WaveformError(f"{len(falls)} falling edges within the last period, not one")
-    fewest = next(count for count in range(4, len(rises) + 1) if not unsettled(times, rises[:count], tolerance, reference, drift))
+    fewest = next(count for count in range(TWO_PERIODS, len(rises) + 1)
+                  if not unsettled(times, rises[:count], tolerance, reference, drift))
     length = rises[-1] - rises[-2]
     before, last = (after - start for start, after in zip(rises[fewest - 3:fewest - 1], rises[fewest - 2:fewest]))
     return Period(seconds=length, duty=(falls[0] - rises[-2]) / length, cycles=1, rises=fewest,
                   change=abs(last - before) / last)
+
+
+def at(times, values, time):
+    """A piecewise linear waveform's value at time."""
+    if not times[0] <= time <= times[-1]:
+        raise WaveformError(f"no sample around {time * 1e6:g} us")
+    index = max(1, bisect.bisect_left(times, time))
+    before, after = times[index - 1], times[index]
+    share = (time - before) / (after - before) if after > before else 0.0
+    return values[index - 1] + share * (values[index] - values[index - 1])
+
+
+def halfway_down(times, ramp, high, low, probe):
+    """probe's value where the ramp last falls through halfway between low and high."""
+    middle = [value - (top + bottom) / 2 for value, top, bottom in zip(ramp, high, low)]
+    downs = [time for time, direction in crossings(times, middle, 0.0) if direction < 0]
+    if not downs:
+        raise TooShort("the ramp never falls through halfway between its thresholds")
+    return at(times, probe, downs[-1])
 
 
 @dataclass(frozen=True)

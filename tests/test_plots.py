@@ -17,9 +17,9 @@ def bow_log():
 
 def test_known_trim_table():
     temperatures, frequencies, residuals = plots.parse_trim(bow_log())
-    assert temperatures == [-25, 0, 25, 50, 75, 100, 105]
+    assert temperatures == [-25, -20, -10, 0, 10, 20, 30, 40, 50, 60, 70, 80, 90, 100, 105]
     assert frequencies[0] == 70.125 and frequencies[-1] == 124.205
-    assert residuals == [1.488, 0, -0.893, -1.19, -0.893, 0, 0.25]
+    assert residuals[:4] == [1.488, 1.143, 0.524, 0] and residuals[8] == -1.19 and residuals[-1] == 0.25
 
 
 def test_residual_that_disagrees_with_its_frequencies_fails():
@@ -34,21 +34,28 @@ def test_garbled_trim_row_fails():
 
 
 def test_row_after_a_broken_row_fails():
-    text = bow_log().replace("#     25 ", "#     2x5 ", 1)
+    text = bow_log().replace("#     20 ", "#     2x0 ", 1)
     with pytest.raises(plots.PlotError, match="after the end of the table"):
         plots.parse_trim(text)
 
 
 def test_short_trim_range_fails():
     text = "\n".join(line for line in bow_log().splitlines() if not line.startswith("#    105"))
-    with pytest.raises(plots.PlotError, match="spans -25 to 100 C"):
+    with pytest.raises(plots.PlotError, match="the temperatures -25, .*, 100 C are not the specification's grid of 15"):
+        plots.parse_trim(text)
+
+
+def test_a_thinner_grid_fails():
+    text = "\n".join(line for line in bow_log().splitlines()
+                     if not any(line.startswith(f"# {temp:6g} ") for temp in (-20, -10, 10, 20, 30, 40, 60, 70, 80, 90)))
+    with pytest.raises(plots.PlotError, match="the temperatures -25, 0, 50, 100, 105 C are not the specification's grid"):
         plots.parse_trim(text)
 
 
 def test_trim_rows_out_of_order_fail():
     lines = bow_log().splitlines()
-    lines[3], lines[4] = lines[4], lines[3]
-    with pytest.raises(plots.PlotError, match="rising order"):
+    lines[4], lines[5] = lines[5], lines[4]
+    with pytest.raises(plots.PlotError, match="the temperatures -25, -10, -20, 0, .* are not the specification's grid"):
         plots.parse_trim("\n".join(lines))
 
 

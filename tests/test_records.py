@@ -103,10 +103,10 @@ def test_spread_record_needs_signoff_figure_when_no_sample_failed(tmp_path):
 
 def test_trim_record(tmp_path):
     out = tmp_path / "trim"
-    assert records.main(["trim", str(CASES / "records_trim"), "--samples", "6", "--out", str(out), *STAMP]) == 0
+    assert records.main(["trim", str(CASES / "records_trim"), "--samples", "7", "--out", str(out), *STAMP]) == 0
     found = fields(out.with_suffix(".txt"))
-    assert found["nominal tt"] == "-0.0990 C at -25 C"
-    assert (found["values"], found["failed"]) == ("3", "3")
+    assert found["nominal tt"] == "-0.0920 C at -25 C"
+    assert (found["values"], found["failed"]) == ("3", "4")
     assert found["worst_c"] == "-2.2500"
     assert found["worst_at"] == "sample 1, 50 C"
     assert float(found["mean_c"]) == pytest.approx(1.9)
@@ -114,7 +114,9 @@ def test_trim_record(tmp_path):
     text = out.with_suffix(".txt").read_text()
     assert "failed sample 4: the table's worst residual -0.6000 C disagrees with error_c = 0.9" in text
     assert "failed sample 5: trim: no run at the trim point 100 C" in text
-    assert "failed sample 6: not run" in text
+    assert "failed sample 6: the temperatures -25, 0, 25, 50, 75, 100, 105 C are not the specification's grid of 15" in text
+    assert "failed sample 7: not run" in text
+    assert "over -25, -20, -10, 0, 10, 20, 30, 40, 50, 60, 70, 80, 90, 100 and 105 C" in text
     rows = out.with_suffix(".csv").read_text().splitlines()
     assert rows[1:3] == ["1,-2.2500,50,", "2,-2.2500,-25,"]
 

@@ -1,3 +1,5 @@
+from dataclasses import replace
+
 import pytest
 
 from azotick import runs, waveform
@@ -78,22 +80,41 @@ SETTLED = waveform.Period(seconds=10e-6, duty=0.5, cycles=1, rises=5)
 
 def test_a_guessed_run_stops_past_the_edge_where_the_period_should_have_settled(monkeypatch, tmp_path):
     made = fake_runs(monkeypatch, [SETTLED])
-    assert runs.oscillation(tmp_path, "h", "n", 27, 1.8, 1.2, runs.Guess(10e-6, 5))[0] is SETTLED
-    # four whole periods after the first rising edge at 0.52 periods, and 0.3 periods of margin
-    assert made == [(tmp_path, pytest.approx(48.2e-6))]
+    assert runs.oscillation(tmp_path, "h", "n", 27, 1.8, 1.2, runs.Guess(10e-6, 5, 0.42))[0] is SETTLED
+    # four whole periods after the first rising edge at 0.26 periods, and 0.2 periods of margin
+    assert made == [(tmp_path, pytest.approx(44.6e-6))]
 
 
-def test_a_run_without_a_guess_expects_the_slowest_period_and_the_fewest_edges(monkeypatch, tmp_path):
+@pytest.mark.parametrize("temp, periods", [(27, 2.46), (-25, 3.46), (105, 3.46)])
+def test_a_run_without_a_guess_expects_the_slowest_period_and_the_fewest_edges(monkeypatch, tmp_path, temp, periods):
     made = fake_runs(monkeypatch, [SETTLED])
-    runs.oscillation(tmp_path, "h", "n", 27, 1.8, 1.2)
-    assert made == [(tmp_path, pytest.approx(3.82 * 12.5e-6 * 300 / 300.15))]
+    runs.oscillation(tmp_path, "h", "n", temp, 1.8, 1.2)
+    assert made == [(tmp_path, pytest.approx(periods * 12.5e-6 * 300 / (temp + 273.15)))]
+
+
+def test_a_run_starts_halfway_down_with_the_dummy_node_of_its_guess(monkeypatch, tmp_path):
+    starts = []
+    monkeypatch.setattr(runs, "whole_circuit", lambda folder, template, header, netlist, **settings: starts.append(settings["start"]) or folder)
+    monkeypatch.setattr(runs, "measure", lambda folder, vddd, timing: (SETTLED, None))
+    runs.oscillation(tmp_path, "h", "n", 27, 1.8, 1.2, runs.Guess(10e-6, 4, 0.4321))
+    runs.oscillation(tmp_path, "h", "n", 77, 1.8, 1.2)
+    assert starts == [{"midway": True, "dummy_side": 0.4321}, {"midway": True, "dummy_side": pytest.approx(0.418 + 0.042)}]
+
+
+def test_start_lines_halfway_between_the_thresholds():
+    core = {"vh": 0.6, "vl": 0.3, **{port: 0.5 for port in runs.CORE_PORTS if port not in ("vh", "vl")}}
+    lines = runs.start_lines(core, 1.2, midway=True, dummy_side=0.41)
+    assert ".ic v(xdut.xosc.vc)=0.45" in lines and ".ic v(xdut.xosc.dummy_side)=0.41" in lines
+    assert ".ic v(xdut.q)=0 v(xdut.xosc.qb)=1.2" in lines
+    above = runs.start_lines(core, 1.2)
+    assert ".ic v(xdut.xosc.vc)=0.62" in above and not any("dummy_side" in line for line in above)
 
 
 @pytest.mark.parametrize("failure", [waveform.TooShort("3 rising edges"), waveform.Unsettled("not settled")])
 def test_a_guessed_run_that_falls_short_is_made_again_at_full_length(monkeypatch, tmp_path, failure):
     made = fake_runs(monkeypatch, [failure, SETTLED])
-    runs.oscillation(tmp_path, "h", "n", 27, 1.8, 1.2, runs.Guess(10e-6, 4))
-    assert made == [(tmp_path, pytest.approx(38.2e-6)), (tmp_path / "full", pytest.approx(runs.full_length(27)))]
+    runs.oscillation(tmp_path, "h", "n", 27, 1.8, 1.2, runs.Guess(10e-6, 4, 0.42))
+    assert made == [(tmp_path, pytest.approx(34.6e-6)), (tmp_path / "full", pytest.approx(runs.full_length(27)))]
 
 
 @pytest.mark.parametrize("failure", [waveform.TooShort("3 rising edges"), waveform.Unsettled("not settled")])
@@ -108,7 +129,7 @@ def test_a_full_length_run_that_falls_short_fails(monkeypatch, tmp_path, failure
 def test_a_guess_as_long_as_the_full_run_is_not_made_twice(monkeypatch, tmp_path):
     made = fake_runs(monkeypatch, [waveform.Unsettled("not settled")])
     with pytest.raises(runs.SimulationError, match="not settled"):
-        runs.oscillation(tmp_path, "h", "n", 27, 1.8, 1.2, runs.Guess(runs.slowest_period(27), 5))
+        runs.oscillation(tmp_path, "h", "n", 27, 1.8, 1.2, runs.Guess(runs.slowest_period(27), 5, 0.42))
     assert made == [(tmp_path, pytest.approx(runs.full_length(27)))]
 
 
@@ -127,8 +148,54 @@ def test_a_like_run_that_settled_close_to_the_tolerance_asks_for_one_more_edge(c
     assert runs.scaled(measured, 27, 52).rises == rises
 
 
-def test_a_scaled_guess_expects_at_least_the_fewest_edges():
-    assert runs.scaled(waveform.Period(seconds=1e-5, duty=0.5, cycles=1, rises=0), 27, 27).rises == runs.FEWEST_RISES
+@pytest.mark.parametrize("temp, rises", [(27, 3), (17, 3), (37, 3), (16, 4), (38, 4), (-25, 4), (105, 4)])
+def test_a_scaled_guess_at_the_same_temperature_expects_at_least_the_fewest_edges(temp, rises):
+    assert runs.fewest_rises(temp) == rises
+    assert runs.scaled(waveform.Period(seconds=1e-5, duty=0.5, cycles=1, rises=0), temp, temp).rises == rises
+
+
+@pytest.mark.parametrize("temp_from, temp_to", [(20, 30), (30, 20), (27, 28)])
+def test_a_scaled_guess_at_another_temperature_expects_three_whole_periods(temp_from, temp_to):
+    measured = waveform.Period(seconds=1e-5, duty=0.5, cycles=1, rises=3, change=1e-6)
+    assert runs.scaled(measured, temp_from, temp_to).rises == 4
+
+
+@pytest.mark.parametrize("change, rises", [(4e-6, 3), (6e-6, 4)])
+def test_a_like_run_that_settled_close_to_the_noise_over_two_periods_asks_for_one_more_edge(change, rises):
+    measured = waveform.Period(seconds=1e-5, duty=0.5, cycles=1, rises=3, change=change)
+    assert runs.scaled(measured, 27, 27).rises == rises
+
+
+@pytest.mark.parametrize("temp_to, expected", [(37, 0.4284), (17, 0.4116)])
+def test_a_scaled_guess_moves_the_dummy_node_of_its_like_run_with_temperature(temp_to, expected):
+    measured = waveform.Period(seconds=1e-5, duty=0.5, cycles=1, rises=4, dummy_side=0.42)
+    assert runs.scaled(measured, 27, temp_to).dummy_side == pytest.approx(expected, abs=1e-9)
+    assert runs.scaled(replace(measured, dummy_side=None), 27, temp_to).dummy_side == pytest.approx(0.418 + 0.00084 * (temp_to - 27))
+
+
+def write_netlist(path):
+    path.write_text(".subckt core a b vss\nx1 a b vss vss sg13_hv_nmos w=1u l=1u\nx2 vss vss vss vss npn13g2 nx=1\n"
+                    "x3 vss vss vss vss sg13_hv_nmos w=1u l=1u\n.ends core\n")
+
+
+def test_bench_paths_leave_out_shorted_devices(monkeypatch, tmp_path, capsys):
+    write_netlist(tmp_path / "cells.spice")
+    (tmp_path / "header.spice").write_text("* tt\n")
+    for name, value in (("HEADER", "header.spice"), ("NETLIST", "cells.spice"), ("DIR", "run")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(tmp_path / value))
+    header, simulated, folder = runs.bench_paths()
+    assert simulated == tmp_path / "run" / "simulated.spice"
+    text = simulated.read_text()
+    assert "x1 a b vss" in text and "npn13g2" not in text and "x3 " not in text
+    assert "# 2 shorted devices left out" in capsys.readouterr().out
+
+
+def test_bench_paths_fail_without_a_netlist(monkeypatch, tmp_path):
+    (tmp_path / "header.spice").write_text("* tt\n")
+    for name, value in (("HEADER", "header.spice"), ("NETLIST", "cells.spice"), ("DIR", "run")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(tmp_path / value))
+    with pytest.raises(runs.SimulationError, match="cells.spice does not exist"):
+        runs.bench_paths()
 
 
 def test_measure_fails_without_a_waveform(tmp_path):
@@ -162,18 +229,25 @@ def judge(unsettled):
     return accept, judged
 
 
-def test_an_unsettled_trap_fallback_gives_way_to_the_step_fallback(monkeypatch, tmp_path):
-    ran = fake_solver(monkeypatch, {"run"})
-    accept, judged = judge({"trap"})
-    assert runs.ngspice_retried(tmp_path / "run", ".tran 50n 66u\n.end\n", accept) == tmp_path / "run" / "step"
-    assert ran == ["run", "trap", "step"] and judged == ["trap", "step"]
-
-
-def test_a_settled_trap_fallback_stops_the_chain(monkeypatch, tmp_path):
+def test_an_unsettled_step_fallback_gives_way_to_the_trap_fallback(monkeypatch, tmp_path):
     ran = fake_solver(monkeypatch, {"run"})
     accept, judged = judge({"step"})
     assert runs.ngspice_retried(tmp_path / "run", ".tran 50n 66u\n.end\n", accept) == tmp_path / "run" / "trap"
-    assert ran == ["run", "trap"] and judged == ["trap"]
+    assert ran == ["run", "step", "trap"] and judged == ["step", "trap"]
+
+
+def test_a_settled_step_fallback_stops_the_chain(monkeypatch, tmp_path):
+    ran = fake_solver(monkeypatch, {"run"})
+    accept, judged = judge({"trap"})
+    assert runs.ngspice_retried(tmp_path / "run", ".tran 50n 66u\n.end\n", accept) == tmp_path / "run" / "step"
+    assert ran == ["run", "step"] and judged == ["step"]
+
+
+def test_a_collapsed_step_fallback_gives_way_to_the_trap_fallback(monkeypatch, tmp_path):
+    ran = fake_solver(monkeypatch, {"run", "step"})
+    accept, judged = judge(set())
+    assert runs.ngspice_retried(tmp_path / "run", ".tran 50n 66u\n.end\n", accept) == tmp_path / "run" / "trap"
+    assert ran == ["run", "step", "trap"] and judged == ["trap"]
 
 
 def test_the_run_as_written_is_left_to_its_caller(monkeypatch, tmp_path):
@@ -186,7 +260,7 @@ def test_the_run_as_written_is_left_to_its_caller(monkeypatch, tmp_path):
 def test_every_fallback_unsettled_fails(monkeypatch, tmp_path):
     fake_solver(monkeypatch, {"run"})
     accept, _ = judge({"trap", "step"})
-    with pytest.raises(waveform.Unsettled, match="step: the last two periods"):
+    with pytest.raises(waveform.Unsettled, match="trap: the last two periods"):
         runs.ngspice_retried(tmp_path / "run", ".tran 50n 66u\n.end\n", accept)
 
 

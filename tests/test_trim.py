@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from azotick import trim
+from azotick import benches, trim
 
 CASES = Path(__file__).parent / "cases"
 KELVIN = 273.15
@@ -130,3 +130,49 @@ def test_a_supply_missing_at_one_temperature_fails():
         trim.supply_sensitivity(sweeps, linear_trim())
     with pytest.raises(trim.TrimError, match="no supply sweep"):
         trim.supply_sensitivity({}, linear_trim())
+
+
+# the specification takes the period at -25, -20, -10 ... 100 and 105 C
+SPECIFICATION_GRID = [-25, -20, -10, 0, 10, 20, 30, 40, 50, 60, 70, 80, 90, 100, 105]
+
+
+def test_the_trim_bench_reads_the_specification_grid():
+    assert benches.TRIM_TEMPERATURES == SPECIFICATION_GRID
+    trim.check_grid(benches.TRIM_TEMPERATURES)
+
+
+@pytest.mark.parametrize("grid", [
+    [-25, 0, 25, 50, 75, 100, 105],
+    SPECIFICATION_GRID[:-1],
+    SPECIFICATION_GRID[1:],
+    SPECIFICATION_GRID[:7] + [35] + SPECIFICATION_GRID[8:],
+    list(reversed(SPECIFICATION_GRID)),
+])
+def test_another_grid_fails(grid):
+    with pytest.raises(trim.TrimError, match="not the specification's grid of 15"):
+        trim.check_grid(grid)
+
+
+@pytest.mark.parametrize("vdd, cold, warm", [
+    (1.8, [1.8, 1.62, 3.6], [1.8, 1.62, 2.5, 3.3, 3.6]),
+    (1.62, [1.62, 3.6], [1.62, 1.8, 2.5, 3.3, 3.6]),
+    (3.6, [3.6, 1.62], [3.6, 1.62, 1.8, 2.5, 3.3]),
+])
+def test_supply_plan_keeps_five_supplies_at_27_c_and_the_ends_with_the_own_supply_elsewhere(vdd, cold, warm):
+    plan = benches.supply_plan(vdd)
+    assert plan == {-25: cold, 27: warm, 105: cold}
+
+
+def test_the_supply_record_takes_every_supply_at_every_temperature():
+    assert benches.supply_plan(1.62, every=True) == {temp: [1.62, 1.8, 2.5, 3.3, 3.6] for temp in (-25, 27, 105)}
+
+
+def test_a_sweep_with_fewer_supplies_at_the_ends_passes_with_its_plan():
+    sweeps = {-25: sweep_with_steps(-25, [0.1] * 4), 27: sweep_with_steps(27, [0.2, 0.4, 0.1, 0.3])}
+    sweeps[-25] = {volts: sweeps[-25][volts] for volts in (1.62, 1.8, 3.6)}
+    plan = {-25: [1.8, 1.62, 3.6], 27: SUPPLIES}
+    value, where = trim.supply_sensitivity(sweeps, linear_trim(), plan)
+    assert value == pytest.approx(0.4, abs=1e-9) and where == (27, 1.8, 2.5)
+    del sweeps[-25][1.8]
+    with pytest.raises(trim.TrimError, match=r"the sweep at -25 C holds 1.62, 3.6 V, not 1.62, 1.8, 3.6 V"):
+        trim.supply_sensitivity(sweeps, linear_trim(), plan)

@@ -3,8 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from azotick.waveform import (PERIOD_TOLERANCE, TooShort, Unsettled, WaveformError, period, read_columns, read_wrdata,
-                              remaining_drift, settled_period, threshold_timing)
+from azotick.waveform import (PERIOD_TOLERANCE, TooShort, Unsettled, WaveformError, at, halfway_down, period, read_columns,
+                              read_wrdata, remaining_drift, settled_period, threshold_timing)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -127,10 +127,68 @@ def test_slow_decay_fails_though_the_last_change_is_small():
         settled_period(times, values, 0.6)
 
 
-def test_three_rising_edges_are_too_short():
-    times, values = settling_wave([10.5e-6, 10e-6, 10e-6])
-    with pytest.raises(TooShort, match="need four"):
+def test_two_rising_edges_are_too_short():
+    times, values = settling_wave([10.5e-6, 10e-6])
+    with pytest.raises(TooShort, match="2 rising edges; the first period and two whole periods after it need three"):
         settled_period(times, values, 0.6)
+
+
+def test_two_whole_periods_within_the_noise_settle():
+    times, values = settling_wave([10.5e-6, 10e-6, 10e-6 * (1 + 4e-6)])
+    measured = settled_period(times, values, 0.6)
+    assert measured.seconds == pytest.approx(10e-6 * (1 + 4e-6), rel=1e-9)
+    assert measured.rises == 3
+    assert measured.change == pytest.approx(4e-6, rel=1e-3)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_two_whole_periods_beyond_the_noise_fail_in_both_orders(sign):
+    times, values = settling_wave([10.5e-6, 10e-6, 10e-6 * (1 + sign * 12e-6)])
+    with pytest.raises(Unsettled, match=r"the two whole periods differ by 12\.0 ppm, above the 10 ppm"):
+        settled_period(times, values, 0.6)
+
+
+def test_a_third_whole_period_is_judged_by_its_decay_once_two_differ():
+    times, values = settling_wave([10.5e-6] + geometric(0.1, 30e-6, count=3))
+    measured = settled_period(times, values, 0.6)
+    assert measured.rises == 4
+    assert measured.change == pytest.approx(30e-6 * 0.09, rel=1e-2)
+
+
+def test_vh_is_not_judged_over_two_whole_periods():
+    times, values = settling_wave([10.5e-6, 10e-6, 10e-6])
+    drifting = [0.6 * (1 - 1e-4 * time / times[-1]) for time in times]
+    assert settled_period(times, values, 0.6, reference=drifting).rises == 3
+
+
+def triangle(top=0.6, bottom=0.3, slope=0.06e6, cycles=2):
+    """A ramp that starts at the top, falls to the bottom and climbs back, with its time as the probe."""
+    times, values, time, value = [0.0], [top], 0.0, top
+    for _ in range(cycles):
+        for target in (bottom, top):
+            time += abs(target - value) / slope
+            times.append(time)
+            values.append(target)
+            value = target
+    return times, values
+
+
+def test_halfway_down_known_answer():
+    times, ramp = triangle()
+    high, low = [0.6] * len(times), [0.3] * len(times)
+    # the second fall passes 0.45 V a quarter cycle after the second cycle starts
+    assert halfway_down(times, ramp, high, low, times) == pytest.approx(10e-6 + 2.5e-6, rel=1e-9)
+
+
+def test_halfway_down_without_a_fall_fails():
+    times = [0.0, 1e-6, 2e-6]
+    with pytest.raises(TooShort, match="never falls through halfway"):
+        halfway_down(times, [0.3, 0.45, 0.6], [0.6] * 3, [0.3] * 3, times)
+
+
+def test_a_value_outside_the_waveform_fails():
+    with pytest.raises(WaveformError, match="no sample around 3 us"):
+        at([0.0, 1e-6, 2e-6], [0.0, 1.0, 2.0], 3e-6)
 
 
 def relaxation(name):

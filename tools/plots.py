@@ -104,10 +104,10 @@ def parse_trim(text):
     temperatures = [row[0] for row in rows]
     frequencies = [row[1] for row in rows]
     residuals = [row[2] for row in rows]
-    if any(high <= low for low, high in zip(temperatures, temperatures[1:])):
-        raise PlotError("trim temperatures are not in rising order")
-    if temperatures[0] > RANGE[0] or temperatures[-1] < RANGE[1]:
-        raise PlotError(f"trim table spans {temperatures[0]:g} to {temperatures[-1]:g} C, not {RANGE[0]:g} to {RANGE[1]:g} C")
+    try:
+        trim.check_grid(temperatures)
+    except trim.TrimError as error:
+        raise PlotError(f"trim table: {error}") from None
     if any(frequency <= 0 for frequency in frequencies):
         raise PlotError("trim table holds a frequency that is not positive")
     try:
