@@ -250,9 +250,6 @@ FIRST_RISE = 0.26
 RUN_MARGIN = 0.2
 # rising edges of the longest run that a bench makes when its guess falls short
 MOST_RISES = 5
-# two whole periods settle within STEP_NOISE only near 27 C, where the first whole period after a
-# midway start lies within 6 ppm of the settled one at tt and slow_cold; elsewhere it lies 10 to 75 ppm out
-TNOM, TWO_PERIOD_SPAN = 27.0, 10.0
 # a like run whose last compared periods still differed by more than this share of what the settled
 # check allowed at that edge is expected to need one more edge, since a miss costs a whole second run
 CLOSE_SHARE = 0.5
@@ -261,7 +258,7 @@ CLOSE_SHARE = 0.5
 HOTTER_EXPONENT, COLDER_EXPONENT = 0.85, 1.0
 # the sink's dummy node halfway down a discharge: 0.418 V at 27 C, rising 0.80 to 0.87 mV/K, within
 # 6 mV of this line at tt, slow_cold and fast_hot from -25 to 105 C
-DUMMY_SIDE_TNOM, DUMMY_SIDE_SLOPE = 0.418, 0.84e-3
+TNOM, DUMMY_SIDE_TNOM, DUMMY_SIDE_SLOPE = 27.0, 0.418, 0.84e-3
 
 
 @dataclass(frozen=True)
@@ -278,15 +275,13 @@ def slowest_period(temp):
     return SLOWEST_PERIOD * 300 / (temp + 273.15)
 
 
-def fewest_rises(temp):
-    """The rising edges that a first run, or one after a like run at its own temperature, expects at least:
-    two whole periods near 27 C, three elsewhere."""
-    return TWO_PERIODS if abs(temp - TNOM) <= TWO_PERIOD_SPAN else THREE_PERIODS
-
-
 def first_guess(temp):
-    """The guess of a run with no like run before it: the slowest corner's period and the fewest edges."""
-    return Guess(slowest_period(temp), fewest_rises(temp), DUMMY_SIDE_TNOM + DUMMY_SIDE_SLOPE * (temp - TNOM))
+    """The guess of a run with no like run before it: the slowest corner's period and three whole periods.
+
+    The first whole period after a midway start lies 4 to 22 ppm from the settled one at the corners at
+    27 C, 18 to 68 ppm in mismatch samples and up to 75 ppm elsewhere, so two whole periods rarely hold.
+    """
+    return Guess(slowest_period(temp), THREE_PERIODS, DUMMY_SIDE_TNOM + DUMMY_SIDE_SLOPE * (temp - TNOM))
 
 
 def scaled(measured, temp_from, temp_to):
@@ -299,9 +294,9 @@ def scaled(measured, temp_from, temp_to):
         dummy_side = first_guess(temp_to).dummy_side
     else:
         dummy_side = measured.dummy_side + DUMMY_SIDE_SLOPE * (temp_to - temp_from)
-    # the first period's offset moves by up to 0.7 ppm/K, so a like run at another temperature does not
-    # tell whether two whole periods will hold, and a miss costs a second run at full length
-    fewest = fewest_rises(temp_to) if temp_to == temp_from else THREE_PERIODS
+    # the first period's offset moves by up to 0.7 ppm/K, so only a like run at the same temperature
+    # tells whether two whole periods will hold, and a miss costs a second run at full length
+    fewest = TWO_PERIODS if temp_to == temp_from else THREE_PERIODS
     return Guess(measured.seconds * ratio, max(measured.rises + close, fewest), dummy_side)
 
 

@@ -3,7 +3,7 @@ Azotick die-temperature sensor
 
 Azotick is an always-on die-temperature sensor for a power-management chip on IHP SG13G2. A PTAT current from an npn13G2 pair with an emitter area ratio of 8 charges and discharges a 4.7 pF cap_cmim capacitor between two thresholds, VH (0.60 V) and VL (0.30 V), which a sub-1 V Banba reference sets. Two comparators and a set-dominant latch turn the triangle on the capacitor into a square wave on OUT near 100 kHz at 27 °C. The frequency is close to proportional to absolute temperature. The counter of the sequencer, running on VDDD, turns it into a reading after a two-point trim at 0 and 100 °C that is linear in frequency.
 
-The reference is given a small negative temperature coefficient (-47 ppm/K at tt, set by the ratio of R2 to R1). Because the frequency is proportional to T divided by VH - VL, that coefficient adds a quadratic term that cancels the bow of the period from the rppd resistors, the comparator delay and the curvature of Vbe. After the two-point trim the worst error from -25 to 105 °C is 0.21 °C over the process corners and 0.62 °C over ten mismatch samples, against the specification's ±2 °C.
+The reference is given a small negative temperature coefficient (-47 ppm/K at tt, set by the ratio of R2 to R1). Because the frequency is proportional to T divided by VH - VL, that coefficient adds a quadratic term that cancels the bow of the period from the rppd resistors, the comparator delay and the curvature of Vbe. After the two-point trim the worst error at the specification's fifteen temperatures from -25 to 105 °C is 0.21 °C over the process corners and 0.42 °C over ten mismatch samples, against the specification's ±2 °C.
 
 Block diagram
 -------------
@@ -129,7 +129,7 @@ The figures below are taken at three corners of process, supply and temperature.
 Electrical characteristics
 --------------------------
 
-Every figure of this section comes from the CI run of .ci/run on commit bc00a76 named in the README (2026-12-26). Each whole-circuit run simulates the extracted netlist of the drawn core (wiring capacitance, 5,818 fF in all, and no wire resistance) together with the schematic netlists of comparator, srlatch, outbuf, relaxosc and azotick, which carry estimated wire loads. signoff words these rows "on the schematic" because comparator, srlatch and outbuf have no layout. Min and max are taken over the three corners unless the conditions name mismatch samples, and typical is the tt corner. The frequency sensitivity is the slope between the 0 and 100 °C points of each trim table.
+Every figure of this section comes from the CI run of .ci/run on commit bde3cd0 named in the README (2026-12-26), except the supply sensitivity, which names its run. Each whole-circuit run simulates the extracted netlist of the drawn core (wiring capacitance, 5,818 fF in all, and no wire resistance) together with the schematic netlists of comparator, srlatch, outbuf, relaxosc and azotick, which carry estimated wire loads. signoff words these rows "on the schematic" because comparator, srlatch and outbuf have no layout. Min and max are taken over the three corners unless the conditions name mismatch samples, and typical is the tt corner. The frequency sensitivity is the slope between the 0 and 100 °C points of each trim table.
 
 .. list-table::
    :header-rows: 1
@@ -151,15 +151,15 @@ Every figure of this section comes from the CI run of .ci/run on commit bc00a76 
      - osc, extracted core
    * - Frequency, untrimmed
      - 27 °C, tt, 30 mismatch samples (typ is their mean)
-     - 92.79
-     - 99.88
-     - 106.05
+     - 91.02
+     - 101.55
+     - 108.08
      - kHz
      - osc, extracted core
    * - Frequency spread, 1 sigma
      - 27 °C, tt, 30 mismatch samples
      -
-     - 3.31
+     - 4.02
      -
      - %
      - osc, extracted core
@@ -193,9 +193,9 @@ Every figure of this section comes from the CI run of .ci/run on commit bc00a76 
      - trim, extracted core
    * - Frequency sensitivity
      - 0 to 100 °C, tt, 10 mismatch samples
-     - 0.274
+     - 0.291
      -
-     - 0.329
+     - 0.334
      - kHz/°C
      - trim, extracted core
    * - Duty cycle of OUT
@@ -206,31 +206,38 @@ Every figure of this section comes from the CI run of .ci/run on commit bc00a76 
      - %
      - osc, extracted core
    * - Error after two-point trim, largest magnitude
-     - -25 to 105 °C, trimmed at 0 and 100 °C
+     - -25 to 105 °C at the fifteen temperatures, trimmed at 0 and 100 °C
      -
      - 0.092
      - 0.211
      - °C
      - trim, extracted core
    * - Error after two-point trim, largest magnitude
-     - -25 to 105 °C, tt, 10 mismatch samples
-     - 0.085
+     - -25 to 105 °C at the fifteen temperatures, tt, 10 mismatch samples
+     - 0.098
      -
-     - 0.614
+     - 0.417
      - °C
      - trim, extracted core
    * - Supply sensitivity
-     - steepest slope between neighbouring supplies of 1.62, 1.8, 2.5, 3.3 and 3.6 V, at -25, 27 and 105 °C
+     - steepest slope between neighbouring supplies of 1.62, 1.8, 2.5, 3.3 and 3.6 V, at -25, 27 and 105 °C (CI run of fa54d29)
      - 0.107
      - 0.120
      - 0.138
      - °C/V
      - supply, extracted core
+   * - Supply sensitivity
+     - as above, with only 1.62 V, 3.6 V and the corner's own supply at -25 and 105 °C
+     - 0.080
+     - 0.081
+     - 0.087
+     - °C/V
+     - supply, extracted core
    * - Reading shift with VDDD
      - 27 °C, trimmed at VDDD 1.08 V, read at 1.32 V
      - 0.091
-     - 0.157
-     - 0.229
+     - 0.158
+     - 0.230
      - °C
      - vddd, extracted core
    * - Power, both supplies
@@ -297,7 +304,7 @@ Every figure of this section comes from the CI run of .ci/run on commit bc00a76 
      - %
      - osc, extracted core
 
-The three frequency rows at -25, 27 and 105 °C take each corner at its own supplies. The largest trimmed error comes at -25 °C at tt, slow_cold and in the mismatch sample with the largest error (sample 9), and at 75 °C at fast_hot.
+The three frequency rows at -25, 27 and 105 °C take each corner at its own supplies. The largest trimmed error comes at -25 °C at tt, slow_cold and in the mismatch sample with the largest error (sample 1), and at 70 °C at fast_hot. The fixed-seed samples are not those of earlier runs, because the kit draws mismatch device by device in netlist order and the layout's shorted dummies are now left out of the simulated netlist (design notes, Simulation cost). The supply sensitivity's first row comes from the last CI run that took all five supplies at every temperature, whose steepest slopes lay at 105 °C between 3.3 and 3.6 V.
 
 Design margins
 --------------
@@ -365,12 +372,12 @@ Main curves
 .. figure:: frequency_temperature.png
    :alt: frequency of OUT against temperature at tt, slow_cold and fast_hot
 
-   Untrimmed frequency against temperature at each corner's own supplies. The points are the transistor runs of the trim bench on the extracted core (CI run of bc00a76) and the lines are the model's 1 °C sweeps (model/sweep, see Model). The model's frequency lies 0.8 to 1.0 % above the transistor points, which the trim removes.
+   Untrimmed frequency against temperature at each corner's own supplies. The points are the transistor runs of the trim bench at the fifteen temperatures on the extracted core (CI run of bde3cd0) and the lines are the model's 1 °C sweeps (model/sweep, see Model). The model's frequency lies 0.8 to 1.0 % above the transistor points, which the trim removes.
 
 .. figure:: trim_residual.png
    :alt: error after the two-point trim against temperature
 
-   Reading minus temperature after the two-point trim at 0 and 100 °C. The points are the transistor runs at the three corners and the grey lines the ten mismatch samples at tt (trim bench, extracted core, CI run of bc00a76). The coloured lines are the model's 1 °C sweeps, each trimmed in the same way.
+   Reading minus temperature after the two-point trim at 0 and 100 °C. The points are the transistor runs at the three corners and the grey lines the ten mismatch samples at tt (trim bench at the fifteen temperatures, extracted core, CI run of bde3cd0). The coloured lines are the model's 1 °C sweeps, each trimmed in the same way.
 
 .. figure:: frequency_supply.png
    :alt: frequency change against VDD at -25, 27 and 105 degrees
@@ -380,7 +387,7 @@ Main curves
 .. figure:: startup.png
    :alt: VH and OUT against time after the supply ramp
 
-   VH and OUT at tt, 27 °C, with VDD and VDDD ramped together from 0 in 10 µs (start-up bench, extracted core, CI run of bc00a76). VH passes 0.5 V at 65.2 µs, and the first edge of OUT follows. The dashed line marks the start-up time of 85.8 µs, when both loops are within 1 % and a full period has passed.
+   VH and OUT at tt, 27 °C, with VDD and VDDD ramped together from 0 in 10 µs (start-up bench, extracted core, CI run of bde3cd0). VH passes 0.5 V at 65.2 µs, and the first edge of OUT follows. The dashed line marks the start-up time of 85.8 µs, when both loops are within 1 % and a full period has passed.
 
 The plots are drawn by ``python3 tools/plots.py RUN``, where RUN is the spec folder of a sign-off run of the sensor (build/signoff/azotick/spec of the CI run named above). The script also reads the model's sweeps from model/sweep and fails, naming the missing file, when any input of a plot is absent. It needs matplotlib.
 
@@ -393,7 +400,7 @@ Every part is trimmed at two die temperatures, 0 and 100 °C. Its frequency is m
 
    T = 100\,^{\circ}\mathrm{C} \cdot \frac{f - f_0}{f_{100} - f_0}
 
-The reading is linear in frequency and not in period, because the frequency is close to proportional to absolute temperature. Both points must be measured on every part, since the sensitivity of the ten mismatch samples ranges from 0.274 to 0.329 kHz/°C and the frequency of thirty samples at 27 °C spreads by 3.3 % (1 sigma). An error in the chamber temperature at a trim point goes straight into the reading, at full weight at that point and in proportion to the distance from the other point elsewhere. The trimmed errors in this datasheet take the trim temperatures as exact.
+The reading is linear in frequency and not in period, because the frequency is close to proportional to absolute temperature. Both points must be measured on every part, since the sensitivity of the ten mismatch samples ranges from 0.291 to 0.334 kHz/°C and the frequency of thirty samples at 27 °C spreads by 4.0 % (1 sigma). An error in the chamber temperature at a trim point goes straight into the reading, at full weight at that point and in proportion to the distance from the other point elsewhere. The trimmed errors in this datasheet take the trim temperatures as exact.
 
 The sensor must be trimmed with the same VDDD that it is read with, because the reading moves by up to 0.23 °C when VDDD goes from 1.08 to 1.32 V (see Caveats). VDD matters much less (0.14 °C/V at most).
 
@@ -459,7 +466,7 @@ model/azotick.va is a Verilog-A model under OpenVAF with the ports of the top le
 
 In the model bench runs of ``make sweep`` the model and the transistors, each trimmed at 0 and 100 °C, agree within 0.035 °C at tt, 0.026 °C at slow_cold and 0.033 °C at fast_hot at nine temperatures from -25 to 105 °C, against the specification's 0.5 °C (row model_agreement at tt in CI, README). The untrimmed model frequency lies 0.8 to 1.0 % above the transistors' at those temperatures, which the trim removes.
 
-The 1 °C sweeps from -25 to 105 °C and the supply sweeps from 1.62 to 3.6 V in model/sweep were made by ``make sweep`` on commit 109ed39, with the model bench at each corner (model/sweep/record.txt). Their worst trimmed errors are 0.102 °C at tt and 0.222 °C at slow_cold, both at -25 °C, and 0.165 °C at fast_hot at 66 °C. At fast_hot the worst error falls between the transistor runs at 50 and 75 °C. The model's error at 75 °C is 0.014 °C smaller than at 66 °C, so the 25 °C grid of the trim bench can read the worst error slightly low.
+The 1 °C sweeps from -25 to 105 °C and the supply sweeps from 1.62 to 3.6 V in model/sweep were made by ``make sweep`` on commit 109ed39, with the model bench at each corner (model/sweep/record.txt). Their worst trimmed errors are 0.102 °C at tt and 0.222 °C at slow_cold, both at -25 °C, and 0.165 °C at fast_hot at 66 °C. At fast_hot the worst error falls between the transistor runs at 60 and 70 °C of the trim bench, which reads the specification's fifteen temperatures, 10 °C apart from -20 to 100 °C. The seven temperatures that the bench read before (25 °C apart) gave 0.1293 °C at fast_hot where the fifteen give 0.1305 °C (design notes, Temperature grid).
 
 The model follows the supply dependence only roughly. Its linear supply terms, fitted to block runs at 1.62 and 3.6 V on 109ed39, raise the frequency by at most 42 ppm at 3.6 V, where the transistor runs of CI raise it by 118 to 304 ppm. The difference is below 0.1 °C of reading, and the supply figures of this datasheet come from the transistor runs.
 
@@ -483,7 +490,7 @@ The reading depends on VDDD, because the comparator gain stages, the latch and t
 
 Only the core is drawn and extracted. The capacitor, comparators, latch and buffer are schematic netlists with estimated wire loads, and the core's extraction holds no wire resistance. The frequency will move when they are drawn, which the trim absorbs, and the trimmed error must be checked again then.
 
-The mismatch figures of CI rest on ten fixed-seed samples for the trimmed error and thirty for the frequency spread. The record of 200 samples (records/spread.txt) gives a spread of 3.79 % with a 95 % upper bound of 4.13 %, above the 3.31 % of the thirty samples and below the specification's 5 %. In the same record the comparator delay takes 2.4 to 9.2 % of the period (5.997 % without mismatch), as the comparators' offsets move their delays. A fixed share is removed by the trim, and the trimmed error under mismatch is judged by trim_error_mismatch. The record of trimmed errors over 60 samples (records/trim.txt) gives a worst error of 0.724 °C and a mean worst of 0.261 °C, with no sample above 1 °C.
+The mismatch figures of CI rest on ten fixed-seed samples for the trimmed error and thirty for the frequency spread. The record of 200 samples (records/spread.txt) gives a spread of 3.79 % with a 95 % upper bound of 4.13 %, between the 3.31 % and 4.02 % of two sets of thirty samples (CI runs of fa54d29 and bde3cd0) and below the specification's 5 %. In the same record the comparator delay takes 2.4 to 9.2 % of the period (5.997 % without mismatch), as the comparators' offsets move their delays. A fixed share is removed by the trim, and the trimmed error under mismatch is judged by trim_error_mismatch. The record of trimmed errors over 60 samples (records/trim.txt) gives a worst error of 0.724 °C and a mean worst of 0.261 °C, with no sample above 1 °C, read at the seven temperatures that the bench then used; the record at the fifteen is still to be made.
 
 The supply figures are near the resolution of the runs. Periods that pass under different solver fallbacks agree within about 50 ppm, and the neighbour slope resolves about 0.05 °C/V between 3.3 and 3.6 V (README, Simulation cost).
 

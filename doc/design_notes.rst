@@ -114,6 +114,71 @@ Whole circuit
      - The 200 ns step ceiling, tried in the start-up deck too, let the time step collapse at npn13G2 x283 near 134 µs. The step fallback matched only a .tran whose length is one token, so it left the start-up deck's expression ({tstop + abs(vddd_delay)}) without its 20 ns limit and silently repeated the run.
      - The start-up deck is back at 50 ns, which passed the same deck in 43 s with KLU (settle_us 83.666 µs as before). The step fallback now limits a length given as an expression and fails on a deck with no such .tran line, with pytest cases for both.
 
+Temperature grid
+----------------
+
+Commit c0120e0 cut the trim bench from the specification's fifteen temperatures to seven (-25, 0, 25, 50, 75, 100 and 105 °C) to save CI time, and no pending row, note or README line said so. The fifteen (-25, -20, -10, 0, 10 … 100 and 105 °C) are back at every corner and mismatch sample. The trim record and the plot script refuse a trim table on any other grid (trim.check_grid), and a pytest case fails on a grid other than the specification's.
+
+What the thinner grid changed was measured on commit 7f8134f with only the grid restored (signoff sim of the trim bench at each corner, outside CI, extracted core). The worst residual came to 0.0921, 0.2106 and 0.1305 °C at tt, slow_cold and fast_hot, against 0.0921, 0.2106 and 0.1293 °C from the seven. At tt and slow_cold the worst point is -25 °C, which both grids hold. At fast_hot the bottom of the bow lies at 70 °C (-0.131 °C), between the seven's 50 and 75 °C. The mismatch samples bow by up to 0.4 °C between 25 and 75 °C, where the seven left wide gaps, and the CI run named in the README gives their figures on the fifteen.
+
+Simulation cost
+---------------
+
+CI is budgeted against a reference run that never changes: the osc run at tt of commit 7f8134f (47.7 µs from the operating point), rerun alone with one thread. ``make reference`` builds that commit from git in build/reference and prints the CPU time of three reruns and their median. CI's CPU time over the reference's, on the same machine on the same day, was 364 for 7f8134f (288.2 CPU-minutes over 47.5 s on a slower machine, 151.3 CPU-minutes over 23.5 s here), and the full grid adds about a third. The limit is 280, so that a 2-core machine twice as slow finishes within CI's 120 minutes. Each change below was measured outside CI on decks or benches of the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Change
+     - Measured
+     - Periods
+   * - The layout's shorted dummies (50 npn13G2 units and 20 MOS with every terminal on one net) are left out of the netlist that whole-circuit benches simulate, as the loop, headroom and oxide benches already did
+     - osc deck: 26.8 to 20.1 s of analysis at tt (-25 %), 34.1 to 28.7 s at fast_hot (-16 %); 2,776 to 2,186 circuit equations. At slow_cold the same deck with the dummies left out collapsed at 7.3 µs on the npn13G2 x283, as other runs of that corner do, and is handled by the fallbacks
+     - within 0.4 ppm at tt, the same to the last digit at fast_hot
+   * - The whole circuit's held operating point goes straight to gmin stepping (.options noopiter), since plain Newton steps never converged on it, even with 1,000 iterations
+     - operating point 5.1 to 3.3 s at tt; osc deck 28.7 to 25.6 s at fast_hot (-11 %)
+     - the same to the last digit
+   * - A run starts halfway down a discharge instead of just above VH, with the sink's dummy node (dummy_side) held where the running oscillator has it at that point: 0.418 V at 27 °C and 0.84 mV/K for the first run of a bench, the like run's value moved by 0.84 mV/K after it. The first rising edge comes at 0.250 periods instead of 0.515
+     - trim bench at 15 temperatures, simulated time of all its runs: 788 to 506 µs at tt, 779 to 631 µs at slow_cold, 579 to 476 µs at fast_hot, the fallbacks included
+     - see the trim tables below
+   * - Two whole periods after the first rising edge are enough where they differ by no more than 10 ppm, and three are needed elsewhere. A run expects two only after a like run at the same temperature that settled over two (the supply bench's further supplies, the VDDD bench's second run); every first run expects three
+     - a run over two whole periods costs about a quarter less than one over three. In the CI run of bde3cd0, whose first runs near 27 °C still expected two, 21 of the 30 mismatch samples of the osc bench were made again at full length, because their first whole period lay 18 to 68 ppm out, so first runs now expect three
+     - 9.93702 µs against 9.93700 µs at tt, 27 °C
+   * - The supply bench keeps its five supplies at 27 °C and only 1.62 V, 3.6 V and the corner's own supply at -25 and 105 °C (11 runs at tt, 9 at slow_cold and fast_hot, 45 to 31 in all). ``make record-supply`` still takes all five at every temperature
+     - supply bench at tt: 212 s of CPU for 11 runs
+     - see below
+   * - A run whose time step collapses is tried first with a 20 ns step limit and then with trapezoidal integration, the reverse of the former order
+     - a step-limited run costs about 1.4 times a plain one
+     - trapezoidal runs came out 46, 46 and 50 ppm slow against plain runs of the same point (tt at -20 °C; slow_cold at -10 and 0 °C); step-limited runs of the last two came out 12 ppm slow
+
+The dummy node is the one node whose memory carries over from one cycle to the next. While the sink discharges the capacitor, dummy_side floats between the open dummy switch and the dummy cascode and creeps up through the cascode's subthreshold current (0.35 V just after the switch opens, 0.435 V at the end of the discharge at tt, 27 °C). An operating point puts it at its asymptote, 0.677 V, and the charge it then gives up when the dummy switch closes made the first whole period 392 ppm short. Held at 0.418 V the first whole period lies within 4 ppm of the settled one at tt, 27 °C, within 6 ppm at slow_cold and 22 ppm at fast_hot. Away from 27 °C it lies 10 to 75 ppm out, because the bias lines of the source and sink (ncasc and pcasc about 2 mV, the sink node 2.2 mV) settle to their switching average over the first periods, and in mismatch samples at 27 °C it lies 18 to 68 ppm out, so two whole periods serve only where a like run at the same temperature has shown them to. VH's mean is not judged over two whole periods: a start halfway down a ramp leaves a charge on the thresholds' filters that moves VH and VL together by 70 to 100 ppm over the first period while the period moves by 3.5 ppm (tt, 27 °C). The step that the check allows over two periods bounds what is left to come because the later steps of every run here decayed by a ratio of 0.03 to 0.25 a period.
+
+The trim bench on the fifteen temperatures, before (7f8134f, grid restored) and after these changes, on the same machine with other runs beside it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - Worst residual, before and after
+     - Largest frequency difference at a point
+     - CPU of the bench, before and after
+   * - tt
+     - 0.0921 and 0.0920 °C
+     - 46.5 ppm at -20 °C, where the run before fell back to trapezoidal integration; 5.0 ppm elsewhere
+     - 515 s and 271 s
+   * - slow_cold
+     - 0.2106 and 0.2107 °C
+     - 12.3 ppm at -10 °C, where the run after fell back to the step limit; 4.0 ppm elsewhere
+     - 448 s and 328 s
+   * - fast_hot
+     - 0.1305 and 0.1309 °C
+     - 5.0 ppm
+     - 526 s and (not timed)
+
+Solver options tried on the osc deck at tt and not kept: trtol = 10 (-9 % of CPU, period -22 ppm), trtol = 14 (-15 %, -48 ppm) and trtol = 20 (-21 %, and one period 9,376 ppm short); itl4 = 20 and 40 (no change, since every one of the 1,800 rejected time points of a run is rejected for its truncation error, not for Newton's method); the core's settle over 100 µs instead of 200 µs (VH off by up to 680 ppm at slow_cold, 105 °C, where 200, 400 and 800 µs agree within 0.05 ppm) and in 2 or 5 µs steps (up to 15 % less of a settle that is a fifth of a run, VH within 0.4 ppm; not kept, for too little gain).
+
 Crossing runs
 -------------
 

@@ -205,7 +205,7 @@ The landed first circuit was read device by device and run outside CI on the sch
    * - C4
      - The supply figure depended on an unsettled point, and only the end points were run.
      - serious
-     - Runs start from the core's operating point with a settled-period check, and the supply bench runs 1.62, 1.8, 2.5, 3.3 and 3.6 V at each temperature and prints the largest slope between neighbouring supplies.
+     - Runs start from the core's operating point with a settled-period check, and the supply bench prints the largest slope between neighbouring supplies. It ran 1.62, 1.8, 2.5, 3.3 and 3.6 V at each temperature. Since P1 it runs all five at 27 °C and only 1.62 V, 3.6 V and the corner's own supply at -25 and 105 °C, and ``make record-supply`` takes all five at every temperature.
      - Row supply_sensitivity at every corner.
    * - C5
      - The whole circuit's operating point did not converge, so every run paid a 110 µs ramp and CI took 40 to 47 minutes on 8 cores.
@@ -255,4 +255,24 @@ The second review of the plan left three cases open, and they are answered as fo
      - C1 above, row oxide_vddd_off.
    * - 4
      - The supply bench's end points could hide a steep or non-monotonic error between them.
-     - C4 above, row supply_sensitivity with the neighbour slope.
+     - C4 above, row supply_sensitivity with the neighbour slope at 27 °C; at the temperature ends the bench keeps the range's ends and the corner's own supply (P1), and the supply record takes every supply.
+
+Review of the plan for the standing specification
+-------------------------------------------------
+
+The changed plan (the trim grid, where saturation is judged, the CI budget, the counter, the drawn oscillator and the macro) was worked through by hand by a reviewer who had no part in it. The findings that concern the other parts are answered with the work that builds them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The CI estimate took one period at tt as the cost of a run. Under full load a whole-circuit run averaged 34.8 s of one core against 26.8 s alone, so the full grid's 309 whole-circuit runs would cost about 180 CPU-minutes, and the same CI cost 151 CPU-minutes on one machine and 288 on another. A budget in CPU-minutes does not hold from one machine to the next.
+     - serious
+     - CI is budgeted against the osc run at tt of 7f8134f, rerun alone on the same machine the same day, at most 280 such runs (``make reference``). The layout's shorted dummies are left out of whole-circuit runs, the held operating point goes straight to gmin stepping, runs start halfway down a discharge with the sink's dummy node set, two whole periods are enough near 27 °C, and the supply bench keeps only the range's ends and the corner's own supply at the temperature ends (design notes, Simulation cost).
+     - CI's ratio to the reference run in the README, from the CI run named there.

@@ -85,7 +85,7 @@ def test_a_guessed_run_stops_past_the_edge_where_the_period_should_have_settled(
     assert made == [(tmp_path, pytest.approx(44.6e-6))]
 
 
-@pytest.mark.parametrize("temp, periods", [(27, 2.46), (-25, 3.46), (105, 3.46)])
+@pytest.mark.parametrize("temp, periods", [(27, 3.46), (-25, 3.46), (105, 3.46)])
 def test_a_run_without_a_guess_expects_the_slowest_period_and_the_fewest_edges(monkeypatch, tmp_path, temp, periods):
     made = fake_runs(monkeypatch, [SETTLED])
     runs.oscillation(tmp_path, "h", "n", temp, 1.8, 1.2)
@@ -148,10 +148,10 @@ def test_a_like_run_that_settled_close_to_the_tolerance_asks_for_one_more_edge(c
     assert runs.scaled(measured, 27, 52).rises == rises
 
 
-@pytest.mark.parametrize("temp, rises", [(27, 3), (17, 3), (37, 3), (16, 4), (38, 4), (-25, 4), (105, 4)])
-def test_a_scaled_guess_at_the_same_temperature_expects_at_least_the_fewest_edges(temp, rises):
-    assert runs.fewest_rises(temp) == rises
-    assert runs.scaled(waveform.Period(seconds=1e-5, duty=0.5, cycles=1, rises=0), temp, temp).rises == rises
+@pytest.mark.parametrize("temp", [27, -25, 105])
+def test_a_scaled_guess_at_the_same_temperature_expects_at_least_two_whole_periods(temp):
+    assert runs.scaled(waveform.Period(seconds=1e-5, duty=0.5, cycles=1, rises=0), temp, temp).rises == 3
+    assert runs.scaled(waveform.Period(seconds=1e-5, duty=0.5, cycles=1, rises=4), temp, temp).rises == 4
 
 
 @pytest.mark.parametrize("temp_from, temp_to", [(20, 30), (30, 20), (27, 28)])
