@@ -246,8 +246,9 @@ def ngspice_retried(folder, text, accept=None):
 SLOWEST_PERIOD = 12.5e-6
 # a run starts halfway down a discharge, so the first rising edge comes after a quarter period (0.250 to 0.251)
 FIRST_RISE = 0.26
-# a run stops this far past its last expected rising edge, in periods, which holds a guess 5 % short
-RUN_MARGIN = 0.2
+# a run stops this far past its last expected rising edge, in periods, which holds a guess 3 % short;
+# guesses scaled from a like run err 0.3 to 1 % long, and a first guess takes the slowest corner
+RUN_MARGIN = 0.1
 # rising edges of the longest run that a bench makes when its guess falls short
 MOST_RISES = 5
 # a like run whose last compared periods still differed by more than this share of what the settled

@@ -119,7 +119,7 @@ Temperature grid
 
 Commit c0120e0 cut the trim bench from the specification's fifteen temperatures to seven (-25, 0, 25, 50, 75, 100 and 105 °C) to save CI time, and no pending row, note or README line said so. The fifteen (-25, -20, -10, 0, 10 … 100 and 105 °C) are back at every corner and mismatch sample. The trim record and the plot script refuse a trim table on any other grid (trim.check_grid), and a pytest case fails on a grid other than the specification's.
 
-What the thinner grid changed was measured on commit 7f8134f with only the grid restored (signoff sim of the trim bench at each corner, outside CI, extracted core). The worst residual came to 0.0921, 0.2106 and 0.1305 °C at tt, slow_cold and fast_hot, against 0.0921, 0.2106 and 0.1293 °C from the seven. At tt and slow_cold the worst point is -25 °C, which both grids hold. At fast_hot the bottom of the bow lies at 70 °C (-0.131 °C), between the seven's 50 and 75 °C. The mismatch samples bow by up to 0.4 °C between 25 and 75 °C, where the seven left wide gaps, and the CI run named in the README gives their figures on the fifteen.
+What the thinner grid changed was measured on commit 7f8134f with only the grid restored (signoff sim of the trim bench at each corner, outside CI, extracted core). The worst residual came to 0.0921, 0.2106 and 0.1305 °C at tt, slow_cold and fast_hot, against 0.0921, 0.2106 and 0.1293 °C from the seven. At tt and slow_cold the worst point is -25 °C, which both grids hold. At fast_hot the bottom of the bow lies at 70 °C (-0.131 °C), between the seven's 50 and 75 °C. Of the ten mismatch samples on the fifteen (CI run named in the README), six have their worst point at -25 °C and four at 60, 70 or 80 °C, none of which the seven held, and their worst errors run from 0.098 to 0.417 °C.
 
 Simulation cost
 ---------------
@@ -177,7 +177,9 @@ The trim bench on the fifteen temperatures, before (7f8134f, grid restored) and 
      - 5.0 ppm
      - 526 s and (not timed)
 
-Solver options tried on the osc deck at tt and not kept: trtol = 10 (-9 % of CPU, period -22 ppm), trtol = 14 (-15 %, -48 ppm) and trtol = 20 (-21 %, and one period 9,376 ppm short); itl4 = 20 and 40 (no change, since every one of the 1,800 rejected time points of a run is rejected for its truncation error, not for Newton's method); the core's settle over 100 µs instead of 200 µs (VH off by up to 680 ppm at slow_cold, 105 °C, where 200, 400 and 800 µs agree within 0.05 ppm) and in 2 or 5 µs steps (up to 15 % less of a settle that is a fifth of a run, VH within 0.4 ppm; not kept, for too little gain).
+Solver options tried on the osc deck at tt and not kept: trtol = 10 (-9 % of CPU, period -22 ppm), trtol = 14 (-15 %, -48 ppm) and trtol = 20 (-21 %, and one period 9,376 ppm short); itl4 = 20 and 40 (no change, since every one of the 1,800 rejected time points of a run is rejected for its truncation error, not for Newton's method); the core's settle over 100 µs instead of 200 µs (VH off by up to 680 ppm at slow_cold, 105 °C, where 200, 400 and 800 µs agree within 0.05 ppm) and in 2 or 5 µs steps (about 5 % less of a settle that is a fifth of a run, VH within 0.13 ppm; not kept, for too little gain); and the core's operating point by Newton's method from the like run's, with every node of it as .nodeset (0.4 s against 3.5 s, VH within 0.26 ppm of the pseudo-transient's), because 7 of 56 steps along the trim benches' temperatures, all at 60 °C and above, diverged to NaN, and an operating point that has diverged leaves the pseudo-transient after it nothing to start from.
+
+The CPU time of a whole CI run moves with the load that the host puts on eight processes at once. Two CI runs on clean clones, of bde3cd0 and of 14838a3, took 7,733 and 8,257 s of CPU although the second simulated 7 % less (the osc bench's mismatch samples no longer made again at full length), while the reference run alone took 28.44, 28.53 and 27.75 s over the same two hours. The ratio of the first was 272, that of the second 298, so one CI run gives the ratio within about 7 %. The run margin was then cut from 0.2 to 0.1 periods, since guesses scaled from a like run err 0.3 to 1 % long and a first guess takes the slowest corner's period, which saves about 3 % of every whole-circuit run.
 
 Crossing runs
 -------------

@@ -81,11 +81,11 @@ SETTLED = waveform.Period(seconds=10e-6, duty=0.5, cycles=1, rises=5)
 def test_a_guessed_run_stops_past_the_edge_where_the_period_should_have_settled(monkeypatch, tmp_path):
     made = fake_runs(monkeypatch, [SETTLED])
     assert runs.oscillation(tmp_path, "h", "n", 27, 1.8, 1.2, runs.Guess(10e-6, 5, 0.42))[0] is SETTLED
-    # four whole periods after the first rising edge at 0.26 periods, and 0.2 periods of margin
-    assert made == [(tmp_path, pytest.approx(44.6e-6))]
+    # four whole periods after the first rising edge at 0.26 periods, and 0.1 periods of margin
+    assert made == [(tmp_path, pytest.approx(43.6e-6))]
 
 
-@pytest.mark.parametrize("temp, periods", [(27, 3.46), (-25, 3.46), (105, 3.46)])
+@pytest.mark.parametrize("temp, periods", [(27, 3.36), (-25, 3.36), (105, 3.36)])
 def test_a_run_without_a_guess_expects_the_slowest_period_and_the_fewest_edges(monkeypatch, tmp_path, temp, periods):
     made = fake_runs(monkeypatch, [SETTLED])
     runs.oscillation(tmp_path, "h", "n", temp, 1.8, 1.2)
@@ -114,7 +114,7 @@ def test_start_lines_halfway_between_the_thresholds():
 def test_a_guessed_run_that_falls_short_is_made_again_at_full_length(monkeypatch, tmp_path, failure):
     made = fake_runs(monkeypatch, [failure, SETTLED])
     runs.oscillation(tmp_path, "h", "n", 27, 1.8, 1.2, runs.Guess(10e-6, 4, 0.42))
-    assert made == [(tmp_path, pytest.approx(34.6e-6)), (tmp_path / "full", pytest.approx(runs.full_length(27)))]
+    assert made == [(tmp_path, pytest.approx(33.6e-6)), (tmp_path / "full", pytest.approx(runs.full_length(27)))]
 
 
 @pytest.mark.parametrize("failure", [waveform.TooShort("3 rising edges"), waveform.Unsettled("not settled")])
