@@ -129,7 +129,7 @@ The figures below are taken at three corners of process, supply and temperature.
 Electrical characteristics
 --------------------------
 
-Every figure of this section comes from the CI run of .ci/run on commit bde3cd0 named in the README (2026-12-26), except the supply sensitivity, which names its run. Each whole-circuit run simulates the extracted netlist of the drawn core (wiring capacitance, 5,818 fF in all, and no wire resistance) together with the schematic netlists of comparator, srlatch, outbuf, relaxosc and azotick, which carry estimated wire loads. signoff words these rows "on the schematic" because comparator, srlatch and outbuf have no layout. Min and max are taken over the three corners unless the conditions name mismatch samples, and typical is the tt corner. The frequency sensitivity is the slope between the 0 and 100 °C points of each trim table.
+Every figure of this section comes from the CI run of .ci/run on commit 0ff4985 named in the README (2026-12-26), except the supply sensitivity, which names its run. Each whole-circuit run simulates the extracted netlist of the drawn core (wiring capacitance, 5,818 fF in all, and no wire resistance) together with the schematic netlists of comparator, srlatch, outbuf, relaxosc and azotick, which carry estimated wire loads. signoff words these rows "on the schematic" because comparator, srlatch and outbuf have no layout. Min and max are taken over the three corners unless the conditions name mismatch samples, and typical is the tt corner. The frequency sensitivity is the slope between the 0 and 100 °C points of each trim table.
 
 .. list-table::
    :header-rows: 1
@@ -372,12 +372,12 @@ Main curves
 .. figure:: frequency_temperature.png
    :alt: frequency of OUT against temperature at tt, slow_cold and fast_hot
 
-   Untrimmed frequency against temperature at each corner's own supplies. The points are the transistor runs of the trim bench at the fifteen temperatures on the extracted core (CI run of bde3cd0) and the lines are the model's 1 °C sweeps (model/sweep, see Model). The model's frequency lies 0.8 to 1.0 % above the transistor points, which the trim removes.
+   Untrimmed frequency against temperature at each corner's own supplies. The points are the transistor runs of the trim bench at the fifteen temperatures on the extracted core (CI run of 0ff4985) and the lines are the model's 1 °C sweeps (model/sweep, see Model). The model's frequency lies 0.8 to 1.0 % above the transistor points, which the trim removes.
 
 .. figure:: trim_residual.png
    :alt: error after the two-point trim against temperature
 
-   Reading minus temperature after the two-point trim at 0 and 100 °C. The points are the transistor runs at the three corners and the grey lines the ten mismatch samples at tt (trim bench at the fifteen temperatures, extracted core, CI run of bde3cd0). The coloured lines are the model's 1 °C sweeps, each trimmed in the same way.
+   Reading minus temperature after the two-point trim at 0 and 100 °C. The points are the transistor runs at the three corners and the grey lines the ten mismatch samples at tt (trim bench at the fifteen temperatures, extracted core, CI run of 0ff4985). The coloured lines are the model's 1 °C sweeps, each trimmed in the same way.
 
 .. figure:: frequency_supply.png
    :alt: frequency change against VDD at -25, 27 and 105 degrees
@@ -387,7 +387,7 @@ Main curves
 .. figure:: startup.png
    :alt: VH and OUT against time after the supply ramp
 
-   VH and OUT at tt, 27 °C, with VDD and VDDD ramped together from 0 in 10 µs (start-up bench, extracted core, CI run of bde3cd0). VH passes 0.5 V at 65.2 µs, and the first edge of OUT follows. The dashed line marks the start-up time of 85.8 µs, when both loops are within 1 % and a full period has passed.
+   VH and OUT at tt, 27 °C, with VDD and VDDD ramped together from 0 in 10 µs (start-up bench, extracted core, CI run of 0ff4985). VH passes 0.5 V at 65.2 µs, and the first edge of OUT follows. The dashed line marks the start-up time of 85.8 µs, when both loops are within 1 % and a full period has passed.
 
 The plots are drawn by ``python3 tools/plots.py RUN``, where RUN is the spec folder of a sign-off run of the sensor (build/signoff/azotick/spec of the CI run named above). The script also reads the model's sweeps from model/sweep and fails, naming the missing file, when any input of a plot is absent. It needs matplotlib.
 
@@ -490,7 +490,7 @@ The reading depends on VDDD, because the comparator gain stages, the latch and t
 
 Only the core is drawn and extracted. The capacitor, comparators, latch and buffer are schematic netlists with estimated wire loads, and the core's extraction holds no wire resistance. The frequency will move when they are drawn, which the trim absorbs, and the trimmed error must be checked again then.
 
-The mismatch figures of CI rest on ten fixed-seed samples for the trimmed error and thirty for the frequency spread. The record of 200 samples (records/spread.txt) gives a spread of 3.79 % with a 95 % upper bound of 4.13 %, between the 3.31 % and 4.02 % of two sets of thirty samples (CI runs of fa54d29 and bde3cd0) and below the specification's 5 %. In the same record the comparator delay takes 2.4 to 9.2 % of the period (5.997 % without mismatch), as the comparators' offsets move their delays. A fixed share is removed by the trim, and the trimmed error under mismatch is judged by trim_error_mismatch. The record of trimmed errors over 60 samples (records/trim.txt) gives a worst error of 0.724 °C and a mean worst of 0.261 °C, with no sample above 1 °C, read at the seven temperatures that the bench then used; the record at the fifteen is still to be made.
+The mismatch figures of CI rest on ten fixed-seed samples for the trimmed error and thirty for the frequency spread. The record of 200 samples (records/spread.txt) gives a spread of 3.79 % with a 95 % upper bound of 4.13 %, between the 3.31 % and 4.02 % of two sets of thirty samples (CI runs of fa54d29 and 0ff4985) and below the specification's 5 %. In the same record the comparator delay takes 2.4 to 9.2 % of the period (5.997 % without mismatch), as the comparators' offsets move their delays. A fixed share is removed by the trim, and the trimmed error under mismatch is judged by trim_error_mismatch. The record of trimmed errors over 60 samples (records/trim.txt) gives a worst error of 0.724 °C and a mean worst of 0.261 °C, with no sample above 1 °C, read at the seven temperatures that the bench then used; the record at the fifteen is still to be made.
 
 The supply figures are near the resolution of the runs. Periods that pass under different solver fallbacks agree within about 50 ppm, and the neighbour slope resolves about 0.05 °C/V between 3.3 and 3.6 V (README, Simulation cost).
 

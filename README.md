@@ -55,7 +55,7 @@ Each block is one hand-written SPICE subcircuit under cells/, on the kit's sg13_
 
 ## Results
 
-The figures below come from the CI run of .ci/run on a clean clone of commit bde3cd0, on 2026-12-26, with signoff 1.6c, with an empty HOME on this machine (8 cores). CI was green: the sensor's configuration ended in SIGNOFF OPEN, with every unmet row listed in signoff/pending (the three saturation rows), its two planted faults caught, and the core's configuration in SIGNOFF PASS. Every bench simulated the extracted netlist of the drawn core, less the layout's shorted dummies, together with the SPICE netlists of comparator, srlatch and outbuf and the project's relaxosc and azotick, so the trim rows and every other row of the sensor are figures of the extracted core. signoff words each row "on the schematic" because comparator, srlatch and outbuf have no layout.
+The figures below come from the CI run of .ci/run on a clean clone of commit 0ff4985, on 2026-12-26, with signoff 1.6c, with an empty HOME on this machine (8 cores). CI was green: the sensor's configuration ended in SIGNOFF OPEN, with every unmet row listed in signoff/pending (the three saturation rows), its two planted faults caught, and the core's configuration in SIGNOFF PASS. Every bench simulated the extracted netlist of the drawn core, less the layout's shorted dummies, together with the SPICE netlists of comparator, srlatch and outbuf and the project's relaxosc and azotick, so the trim rows and every other row of the sensor are figures of the extracted core. signoff words each row "on the schematic" because comparator, srlatch and outbuf have no layout.
 
 Against the run before (fa54d29), three things changed the figures. The trim rows read the specification's fifteen temperatures, where that run read seven (trim_error 0.0920, 0.2107 and 0.1309 °C against 0.0921, 0.2106 and 0.1293 °C). The supply bench takes only 1.62 V, 3.6 V and the corner's own supply at -25 and 105 °C, so the steepest slopes of that run, at 105 °C between 3.3 and 3.6 V (0.120, 0.107 and 0.138 °C/V), are no longer taken in CI, and the row reads 0.081, 0.087 and 0.080 °C/V. The fixed-seed mismatch samples draw other device values, because the kit draws mismatch device by device in netlist order and the 70 shorted dummies are no longer in the simulated netlist, so freq_spread reads 4.02 % (3.31 %) and trim_error_mismatch 0.098 to 0.417 °C (0.085 to 0.614 °C); the 200-sample record gives 3.79 %. model_agreement moved from 0.0338 to 0.0292 °C, as the transistor runs now end on other capacitor cycles. Every other figure equals that run's to the digits printed, except vddd_shift, 0.001 °C higher at tt and slow_cold.
 
@@ -137,16 +137,16 @@ CI's CPU time is budgeted against a reference run that never changes: the osc ru
 
 | Measurement | Value | Source |
 |---|---|---|
-| reference run, before the CI run | 28.44 s of CPU, the median of 31.72, 27.11 and 28.44 s | `make reference` on this machine, alone, 2026-12-26 |
-| reference run, after the CI run | 28.53 s, the median of 27.63, 29.08 and 28.53 s | `python3 tools/reference.py`, the same |
-| CI, .ci/run on a clean clone of bde3cd0 | 128.9 CPU-minutes (128.2 user, 0.7 system), 7,733 s, in 20.9 minutes (1,256 s) | the CI run under Results, from .ci/run's clock and `times` |
-| ratio | 272 (271 with the later reference) | CI's CPU time over the reference's |
+| reference run, before the CI run | 28.34 s of CPU, the median of 30.22, 28.34 and 28.06 s | `python3 tools/reference.py` (the command of `make reference`) on this machine, alone, 2026-12-26 |
+| reference run, after the CI run | 27.54 s, the median of 27.54, 27.14 and 28.07 s | the same |
+| CI, .ci/run on a clean clone of 0ff4985 | 129.3 CPU-minutes (128.6 user, 0.7 system), 7,758 s, in 21.2 minutes (1,274 s) | the CI run under Results, from .ci/run's clock and `times` |
+| ratio | 274 against the reference before the run, 282 against the one after | CI's CPU time over the reference's |
 
-The machine is this session's own: a KVM guest with 8 cores of an AMD EPYC (family 25) and 23 GiB. At the same ratio a 2-core machine whose reference takes 47.5 s would need about 7,733 × 47.5 / 28.5 / 2 s, or 107 minutes. For commit 7f8134f, with seven trim temperatures, the ratio was 364 (288.2 CPU-minutes over 47.5 s on a slower machine), and the full grid added about a third to it.
+The machine is this session's own: a KVM guest with 8 cores of an AMD EPYC (family 25) and 23 GiB. The ratio sits at the limit of 280, within what one CI run can tell, and the item is open in signoff/pending (ci-budget). Two earlier CI runs of nearly the same work, on bde3cd0 and 14838a3, gave 272 and 298 against references of 28.44 and 27.75 s, because the CPU time of eight processes at once moves by about 7 % with the load on the host, and single reruns of the reference run from 25.8 to 31.7 s. At a ratio of 280 a 2-core machine whose reference takes 47.5 s would need about 111 minutes. For commit 7f8134f, with seven trim temperatures, the ratio was 364 (288.2 CPU-minutes over 47.5 s on a slower machine), and the full grid added about a third to it.
 
-What brought the ratio down is in the design notes (Simulation cost): the layout's shorted dummies left out of whole-circuit runs, the held operating point started in gmin stepping, runs started halfway down a discharge with the sink's dummy node set, two whole periods where they settle near 27 °C, and a supply bench that keeps only the range's ends and the corner's own supply at -25 and 105 °C. Single benches at one corner, outside CI and with other runs on the machine, took these CPU times: trim 271 s at tt, 328 s at slow_cold (15 runs each); supply 212 s at tt (11 runs); osc about 27 s a run; vddd 78 s and model 221 s at tt; start-up 470 s at tt for its five runs of 150 to 400 µs from a supply ramp; headroom 125 s at slow_cold (two runs). The trim bench at its ten mismatch samples is the largest part of CI.
+What brought the ratio down is in the design notes (Simulation cost): the layout's shorted dummies left out of whole-circuit runs, the held operating point started in gmin stepping, runs started halfway down a discharge with the sink's dummy node set, two whole periods after a like run at the same temperature that settled over two, a run margin of 0.1 periods, and a supply bench that keeps only the range's ends and the corner's own supply at -25 and 105 °C. Single benches at one corner, outside CI and with other runs on the machine, took these CPU times: trim 271 to 284 s at tt, 328 s at slow_cold and 317 s at fast_hot (15 runs each); supply 212 s at tt (11 runs); osc about 27 s a run; vddd 78 s and model 221 s at tt; start-up 470 s at tt for its five runs of 150 to 400 µs from a supply ramp; headroom 125 s at slow_cold (two runs). The trim bench at its ten mismatch samples is the largest part of CI.
 
-Of the whole-circuit runs of this CI run, three fell back after their time step collapsed and were taken with the 20 ns step limit, which now comes before trapezoidal integration; guessed lengths that fell short and were made again at full length are counted in the design notes.
+In this CI run seven trim runs (at -25 to 0 °C, at slow_cold and in three mismatch samples) and one run of the model bench under its planted fault fell back after their time step collapsed, and each settled under the 20 ns step limit, which now comes before trapezoidal integration. No guessed run fell short and had to be made again at full length.
 
 ## Model
 
