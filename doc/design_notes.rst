@@ -152,6 +152,8 @@ CI is budgeted against a reference run that never changes: the osc run at tt of 
      - a step-limited run costs about 1.4 times a plain one
      - trapezoidal runs came out 46, 46 and 50 ppm slow against plain runs of the same point (tt at -20 °C; slow_cold at -10 and 0 °C); step-limited runs of the last two came out 12 ppm slow
 
+Leaving the dummies out changes the fixed-seed mismatch samples, because the kit draws each device's mismatch in turn in netlist order and the dummies took draws of their own. The samples of CI are therefore other samples of the same distribution: freq_spread reads 4.02 % over the thirty where the samples before gave 3.31 %, against 3.79 % (95 % bound 4.13 %) over the 200 of the spread record, and every sample's frequency at 27 °C differs from its namesake's before by 0.02 to 15 %. The nominal runs are unchanged.
+
 The dummy node is the one node whose memory carries over from one cycle to the next. While the sink discharges the capacitor, dummy_side floats between the open dummy switch and the dummy cascode and creeps up through the cascode's subthreshold current (0.35 V just after the switch opens, 0.435 V at the end of the discharge at tt, 27 °C). An operating point puts it at its asymptote, 0.677 V, and the charge it then gives up when the dummy switch closes made the first whole period 392 ppm short. Held at 0.418 V the first whole period lies within 4 ppm of the settled one at tt, 27 °C, within 6 ppm at slow_cold and 22 ppm at fast_hot. Away from 27 °C it lies 10 to 75 ppm out, because the bias lines of the source and sink (ncasc and pcasc about 2 mV, the sink node 2.2 mV) settle to their switching average over the first periods, and in mismatch samples at 27 °C it lies 18 to 68 ppm out, so two whole periods serve only where a like run at the same temperature has shown them to. VH's mean is not judged over two whole periods: a start halfway down a ramp leaves a charge on the thresholds' filters that moves VH and VL together by 70 to 100 ppm over the first period while the period moves by 3.5 ppm (tt, 27 °C). The step that the check allows over two periods bounds what is left to come because the later steps of every run here decayed by a ratio of 0.03 to 0.25 a period.
 
 The trim bench on the fifteen temperatures, before (7f8134f, grid restored) and after these changes, on the same machine with other runs beside it:
@@ -175,7 +177,7 @@ The trim bench on the fifteen temperatures, before (7f8134f, grid restored) and 
    * - fast_hot
      - 0.1305 and 0.1309 °C
      - 5.0 ppm
-     - 526 s and (not timed)
+     - 526 s and 317 s
 
 Solver options tried on the osc deck at tt and not kept: trtol = 10 (-9 % of CPU, period -22 ppm), trtol = 14 (-15 %, -48 ppm) and trtol = 20 (-21 %, and one period 9,376 ppm short); itl4 = 20 and 40 (no change, since every one of the 1,800 rejected time points of a run is rejected for its truncation error, not for Newton's method); the core's settle over 100 µs instead of 200 µs (VH off by up to 680 ppm at slow_cold, 105 °C, where 200, 400 and 800 µs agree within 0.05 ppm) and in 2 or 5 µs steps (about 5 % less of a settle that is a fifth of a run, VH within 0.13 ppm; not kept, for too little gain); and the core's operating point by Newton's method from the like run's, with every node of it as .nodeset (0.4 s against 3.5 s, VH within 0.26 ppm of the pseudo-transient's). 7 of 56 steps along the trim benches' temperatures, all at 60 °C and above, diverged to NaN, and an operating point that has diverged leaves a pseudo-transient in the same deck nothing to start from. With Newton's method alone (gminsteps and srcsteps at 0) a divergence fails within 2 s and the pseudo-transient can follow in a deck of its own, but the trim bench at tt then took 270 s against 284 s, and its frequencies moved by 4 to 8 ppm against runs that settled by the pseudo-transient, so a bench in which some runs fall back carries a step of that size between them (trim_error at tt 0.0904 against 0.0920 °C). It was not kept.
 
