@@ -15,7 +15,8 @@ OSC_DECK = ROOT / "benches" / "osc.sp"
 SETTLE_DECK = ROOT / "benches" / "settle.sp"
 CORE_PORTS = ("vh", "vl", "ichg", "idis", "itailh", "itaill", "iloadh", "iloadl")
 
-# the headroom deck starts the capacitor this far above VH with the latch reset, so it discharges first
+# the decks other than the settled oscillation runs (power, headroom, the model's supply blocks) start the
+# capacitor this far above VH with the latch reset, so it discharges first
 START_ABOVE_VH = 0.02
 FAILURE = re.compile(r"(?im)^.*(\berror\b|timestep too small|simulation\(s\) aborted|no such vector).*$")
 

@@ -141,6 +141,8 @@ CI's CPU time is budgeted against a reference run that never changes: the osc ru
 | reference run, after the CI run | 27.54 s, the median of 27.54, 27.14 and 28.07 s | the same |
 | CI, .ci/run on a clean clone of 0ff4985 | 129.3 CPU-minutes (128.6 user, 0.7 system), 7,758 s, in 21.2 minutes (1,274 s) | the CI run under Results, from .ci/run's clock and `times` |
 | ratio | 274 against the reference before the run, 282 against the one after | CI's CPU time over the reference's |
+| CI, .ci/run on a clean clone of 6009b74, whose changes after 0ff4985 are in documents only | 129.8 CPU-minutes (129.0 user, 0.7 system), 7,785 s, in 21.5 minutes (1,288 s); the same verdicts and figures | the same |
+| reference run, after that CI run | 28.44 s, the median of 28.44, 29.32 and 27.65 s; ratio 274 | the same |
 
 The machine is this session's own: a KVM guest with 8 cores of an AMD EPYC (family 25) and 23 GiB. The ratio sits at the limit of 280, within what one CI run can tell, and the item is open in signoff/pending (ci-budget). Two earlier CI runs of nearly the same work, on bde3cd0 and 14838a3, gave 272 and 298 against references of 28.44 and 27.75 s, because the CPU time of eight processes at once moves by about 7 % with the load on the host, and single reruns of the reference run from 25.8 to 31.7 s. At a ratio of 280 a 2-core machine whose reference takes 47.5 s would need about 111 minutes. For commit 7f8134f, with seven trim temperatures, the ratio was 364 (288.2 CPU-minutes over 47.5 s on a slower machine), and the full grid added about a third to it.
 
