@@ -91,12 +91,12 @@ def supply_sensitivity(sweeps, trim, plan=None):
     """
     if not sweeps:
         raise TrimError("no supply sweep")
+    if plan is None:
+        plan = {temperature: list(sweeps[min(sweeps)]) for temperature in sweeps}
     slopes, places = [], []
     for temperature in sorted(sweeps):
         frequencies = sweeps[temperature]
         steps = supply_slopes(frequencies, trim)
-        if plan is None:
-            plan = {other: sorted(frequencies) for other in sweeps}
         expected = sorted(plan.get(temperature, ()))
         if sorted(frequencies) != expected:
             held = ", ".join(f"{volts:g}" for volts in sorted(frequencies))
