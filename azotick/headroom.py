@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import loop, netlist, runs
+from .waveform import at
 
 HEADROOM_DECK = runs.ROOT / "benches" / "headroom.sp"
 TOP = "xdut"
@@ -21,15 +22,30 @@ WINDOW_START = 0.3
 # a device that never carries this much is idle (start-up devices and keepers that are off)
 IDLE_AMPS = 1e-9
 
-# a sample counts while the device carries this share of its largest current, so a steered cascode is
-# judged in its own half period and not while it turns off; a device that enters triode still shows a
-# negative margin before its current falls this far
+# a device is on in a half period of the ramp where its current halfway through carries this share of the
+# largest such current, so a steered cascode is judged in its own half periods; there a sample counts while
+# the device carries this share of that current, so it is not judged while its switch turns it off, and a
+# device that enters triode still shows a negative margin before its current falls this far
 ON_SHARE = 0.9
 
 NO_BIAS = "gate on no bias net"
 
 # a stage whose inputs move further than this is a comparator, judged where its inputs cross
 SWING_VOLTS = 10e-3
+
+# the figures, and the rows of signoff/azotick.toml and its locked limits that judge them
+AMPLIFIERS = "sat_margin_mv"
+RECOVERY = "recovery_margin_mv"
+SOURCES = "source_margin_mv"
+FIGURES = {
+    AMPLIFIERS: ("rows saturation, saturation_slow_cold_3v6 and saturation_fast_hot",
+                 "the amplifier transistors: each error amplifier over whole half periods of the ramp, "
+                 "each comparator's pair, tail and mirror at the crossing it decides"),
+    RECOVERY: ("row saturation_recovery", "each comparator's pair, tail and mirror at its other crossing, "
+               "while it recovers from overdrive"),
+    SOURCES: ("row saturation_sources", "every other current source, sink, mirror, cascode and diode, "
+              "from one turning point of the ramp to the next while it is on"),
+}
 
 
 class HeadroomError(Exception):
@@ -69,6 +85,26 @@ class Margin:
     transistor: Transistor
     time: float
     note: str = ""
+    figure: str = ""
+
+
+@dataclass(frozen=True)
+class Half:
+    """The ramp from one turning point to the next: a discharge starts at a maximum, a charge at a minimum."""
+
+    start: float
+    stop: float
+    kind: str
+
+
+@dataclass
+class Stage:
+    """A differential stage: plus is the input on its mirror diode's side, which lifts the output as it rises."""
+
+    plus: str
+    minus: str
+    output: str
+    devices: list
 
 
 @dataclass
@@ -87,7 +123,10 @@ class Waveforms:
     def voltage(self, net):
         if net == "0":
             return [0.0] * len(self.times)
-        return self.values[f"v({net})"]
+        try:
+            return self.values[f"v({net})"]
+        except KeyError:
+            raise HeadroomError(f"the run gave no vector v({net})") from None
 
 
 def transistors(devices):
@@ -290,25 +329,110 @@ def quantities(waveforms, transistor):
         raise HeadroomError(f"the run gave no vector {missing.args[0]}") from None
 
 
-def window_margin(waveforms, transistor, start):
-    """Smallest vds - vdss over the window while the device carries current, or None for an idle device.
+def sides(held, rails=RAILS):
+    """Each differential stage as a Stage, with its second stage where one follows it.
+
+    The mirror diode sits on one side of the pair; the other side's drain is the stage's output, which
+    rises as the diode side's gate rises above the other gate, for a pair of either type. A second stage
+    is a held MOS with its gate on that output and the held MOS of the other type on its drain.
+    """
+    diodes = {transistor.drain for transistor in held if transistor.gate in transistor.diffusions}
+    found = []
+    for inputs, members, others in stages(held, rails):
+        mirrored = {member.gate for member in members if member.drain in diodes}
+        if len(mirrored) != 1:
+            names = ", ".join(sorted(member.path for member in members))
+            raise HeadroomError(f"the stage of {names} has {len(mirrored)} sides on a mirror diode, not one")
+        plus = mirrored.pop()
+        minus = next(net for net in inputs if net != plus)
+        outputs = {member.drain for member in members if member.gate == minus}
+        if len(outputs) != 1:
+            raise HeadroomError(f"the stage on {plus} and {minus} has {len(outputs)} output nets, not one")
+        output = outputs.pop()
+        second = [transistor for transistor in held if transistor.gate == output and transistor.drain not in rails]
+        loads = [transistor for transistor in held for driver in second
+                 if transistor.drain == driver.drain and transistor.polarity != driver.polarity]
+        devices = members + others + [transistor for transistor in second + loads if transistor not in members + others]
+        found.append(Stage(plus, minus, output, devices))
+    return found
+
+
+def difference(waveforms, stage):
+    plus, minus = waveforms.voltage(stage.plus), waveforms.voltage(stage.minus)
+    return [first - second for first, second in zip(plus, minus)]
+
+
+def swings(waveforms, stage, start):
+    kept = [value for value, time in zip(difference(waveforms, stage), waveforms.times) if time >= start]
+    return bool(kept) and max(kept) - min(kept) > SWING_VOLTS
+
+
+def turning_points(times, ramp, high, low, start):
+    """The ramp's maxima above high and minima below low after start, as (time, +1 for a maximum or -1)."""
+    found = []
+    for threshold, sign in ((high, 1), (low, -1)):
+        over = [sign * (value - level) for value, level in zip(ramp, threshold)]
+        edges = [(index, direction) for index, _, time, direction in signed_crossings(times, over, start)]
+        for (enter, inward), (leave, outward) in zip(edges, edges[1:]):
+            if inward > 0 > outward:
+                index = max(range(enter, leave + 2), key=lambda k: sign * ramp[k])
+                found.append((times[index], sign))
+    found.sort()
+    if len(found) < 2:
+        raise HeadroomError(f"the ramp has {len(found)} turning points after {start * 1e6:g} us; a half period needs two")
+    for (_, first), (time, second) in zip(found, found[1:]):
+        if first == second:
+            raise HeadroomError(f"the ramp turns the same way twice in a row at {time * 1e6:.3f} us")
+    return found
+
+
+def halves(points):
+    """Half periods of the ramp between successive turning points."""
+    return [Half(start, stop, "discharge" if sign > 0 else "charge")
+            for (start, sign), (stop, _) in zip(points, points[1:])]
+
+
+def ramp_of(comparators, waveforms):
+    """The net that the comparators share, and the higher and lower of their other inputs."""
+    shared = set.intersection(*({stage.plus, stage.minus} for stage in comparators)) if comparators else set()
+    if len(comparators) != 2 or len(shared) != 1:
+        raise HeadroomError(f"{len(comparators)} comparators share {len(shared)} inputs; the ramp needs two sharing one")
+    ramp = shared.pop()
+    others = [stage.minus if stage.plus == ramp else stage.plus for stage in comparators]
+    others.sort(key=lambda net: mean(waveforms.voltage(net), waveforms.times, waveforms.times[0]), reverse=True)
+    return ramp, others[0], others[1]
+
+
+def span_margin(waveforms, transistor, spans):
+    """Smallest vds - vdss over the half periods in which the device is on, or None for an idle device.
 
     PSP gives vds and vdss in the device's own polarity and orientation, so the difference is the
     margin for both types and for swapped ends.
     """
     vds, vdss, ids = quantities(waveforms, transistor)
-    largest = max((abs(current) for time, current in zip(waveforms.times, ids) if time >= start), default=0.0)
-    if largest < IDLE_AMPS:
+    times = waveforms.times
+    first, last = min((half.start for half in spans), default=0.0), max((half.stop for half in spans), default=-1.0)
+    inside = [abs(current) for time, current in zip(times, ids) if first <= time <= last]
+    if max(inside, default=0.0) < IDLE_AMPS:
         return None
+    middles = [abs(at(times, ids, (half.start + half.stop) / 2)) for half in spans]
+    largest = max(middles)
+    if largest < IDLE_AMPS:
+        raise HeadroomError(f"{transistor.path} carries current only away from the middles of the half periods")
     worst = None
-    for time, drain, saturation, current in zip(waveforms.times, vds, vdss, ids):
-        if time >= start and abs(current) >= ON_SHARE * largest and (worst is None or drain - saturation < worst.volts):
-            worst = Margin(drain - saturation, transistor, time)
+    for half, middle in zip(spans, middles):
+        if middle < ON_SHARE * largest:
+            continue
+        for time, drain, saturation, current in zip(times, vds, vdss, ids):
+            if (half.start <= time <= half.stop and abs(current) >= ON_SHARE * middle
+                    and (worst is None or drain - saturation < worst.volts)):
+                worst = Margin(drain - saturation, transistor, time,
+                               f"in the {half.kind} from {half.start * 1e6:.3f} to {half.stop * 1e6:.3f} us")
     return worst
 
 
-def crossings(times, difference, start):
-    """Times after start where difference changes sign, interpolated."""
+def signed_crossings(times, difference, start):
+    """(index, share, time, +1 rising or -1 falling) where difference changes sign after start, interpolated."""
     found = []
     for index in range(1, len(times)):
         if times[index - 1] < start:
@@ -316,52 +440,87 @@ def crossings(times, difference, start):
         before, after = difference[index - 1], difference[index]
         if (before < 0) != (after < 0):
             share = before / (before - after)
-            found.append((index - 1, share, times[index - 1] + share * (times[index] - times[index - 1])))
+            found.append((index - 1, share, times[index - 1] + share * (times[index] - times[index - 1]),
+                          1 if after > before else -1))
     return found
 
 
-def crossing_margin(waveforms, transistor, inputs, start):
-    """Smallest vds - vdss at the crossings of a comparator's inputs while the device carries current."""
+def crossing_margin(waveforms, transistor, stage, start, deciding):
+    """Smallest vds - vdss at the stage's deciding crossings (plus rising through minus) or at its other ones."""
     vds, vdss, ids = quantities(waveforms, transistor)
-    plus, minus = (waveforms.voltage(net) for net in inputs)
-    difference = [first - second for first, second in zip(plus, minus)]
-    found = crossings(waveforms.times, difference, start)
+    direction = 1 if deciding else -1
+    found = [crossing for crossing in signed_crossings(waveforms.times, difference(waveforms, stage), start)
+             if crossing[3] == direction]
+    which = "deciding" if deciding else "recovery"
     if not found:
-        raise HeadroomError(f"the inputs {inputs[0]} and {inputs[1]} of the stage of {transistor.path} never cross after {start * 1e6:g} us")
+        raise HeadroomError(f"the inputs {stage.plus} and {stage.minus} of the stage of {transistor.path} "
+                            f"have no {which} crossing after {start * 1e6:g} us")
     worst = None
-    for index, share, time in found:
-        at = lambda values: values[index] + share * (values[index + 1] - values[index])
-        if abs(at(ids)) >= IDLE_AMPS and (worst is None or at(vds) - at(vdss) < worst.volts):
-            worst = Margin(at(vds) - at(vdss), transistor, time, f"at the crossing of {inputs[0]} and {inputs[1]}")
+    for index, share, time, _ in found:
+        value = lambda values: values[index] + share * (values[index + 1] - values[index])
+        if abs(value(ids)) >= IDLE_AMPS and (worst is None or value(vds) - value(vdss) < worst.volts):
+            worst = Margin(value(vds) - value(vdss), transistor, time,
+                           f"at the {which} crossing, {stage.plus} passing {'above' if deciding else 'below'} {stage.minus}")
     return worst
 
 
+def check_decides(waveforms, stage, start):
+    """The stage's output must stand higher after its deciding crossings than after its recovery crossings."""
+    found = signed_crossings(waveforms.times, difference(waveforms, stage), start)
+    output = waveforms.voltage(stage.output)
+    after = {1: [], -1: []}
+    for (_, _, time, direction), (_, _, following, _) in zip(found, found[1:]):
+        after[direction].append(at(waveforms.times, output, (time + following) / 2))
+    if not after[1] or not after[-1]:
+        raise HeadroomError(f"the inputs {stage.plus} and {stage.minus} do not cross both ways with a half period between")
+    if min(after[1]) <= max(after[-1]):
+        raise HeadroomError(f"the output {stage.output} of the stage on {stage.plus} and {stage.minus} does not stand "
+                            f"higher after {stage.plus} rises through {stage.minus} than after it falls")
+
+
 def margins(held, waveforms, start, rails=RAILS):
-    """The margin of every held MOS that carries current; comparator stages are judged at their input crossings."""
-    judged_at = {}
-    for inputs, members, others in stages(held, rails):
-        plus, minus = (waveforms.voltage(net) for net in inputs)
-        difference = [first - second for first, second, time in zip(plus, minus, waveforms.times) if time >= start]
-        if difference and max(difference) - min(difference) > SWING_VOLTS:
-            for transistor in members + others:
-                judged_at[transistor.path] = inputs
-    found = []
+    """The margin of every held MOS that carries current, for the figure that judges it.
+
+    Comparators are the stages whose inputs swing, and the ramp is the input they share. The error
+    amplifiers' devices and every other held device are judged over the half periods of the ramp.
+    """
+    stages_found = sides(held, rails)
+    comparators = [stage for stage in stages_found if swings(waveforms, stage, start)]
+    ramp, high, low = ramp_of(comparators, waveforms)
+    spans = halves(turning_points(waveforms.times, waveforms.voltage(ramp), waveforms.voltage(high),
+                                  waveforms.voltage(low), start))
+    found, placed = [], set()
+    for stage in comparators:
+        check_decides(waveforms, stage, start)
+        for transistor in stage.devices:
+            placed.add(transistor.path)
+            for figure, deciding in ((AMPLIFIERS, True), (RECOVERY, False)):
+                margin = crossing_margin(waveforms, transistor, stage, start, deciding)
+                if margin is not None:
+                    margin.figure = figure
+                    found.append(margin)
+    amplifiers = {transistor.path for stage in stages_found if not any(stage is other for other in comparators)
+                  for transistor in stage.devices}
     for transistor in held:
-        if transistor.path in judged_at:
-            margin = crossing_margin(waveforms, transistor, judged_at[transistor.path], start)
-        else:
-            margin = window_margin(waveforms, transistor, start)
+        if transistor.path in placed:
+            continue
+        margin = span_margin(waveforms, transistor, spans)
         if margin is None:
             transistor.reason = f"idle, under {IDLE_AMPS * 1e9:g} nA"
-        else:
-            found.append(margin)
+            continue
+        margin.figure = AMPLIFIERS if transistor.path in amplifiers else SOURCES
+        found.append(margin)
+    for transistor in held:
+        if transistor.path in placed and not any(margin.transistor is transistor for margin in found):
+            transistor.reason = f"idle at both crossings, under {IDLE_AMPS * 1e9:g} nA"
     return found
 
 
-def worst_margin(found):
-    if not found:
-        raise HeadroomError("no held MOS carries current, so there is no saturation margin")
-    return min(found, key=lambda margin: (margin.volts, margin.transistor.path))
+def worst_margin(found, figure=None):
+    kept = [margin for margin in found if figure is None or margin.figure == figure]
+    if not kept:
+        raise HeadroomError(f"no held MOS carries current for {figure or 'any figure'}, so there is no saturation margin")
+    return min(kept, key=lambda margin: (margin.volts, margin.transistor.path))
 
 
 def largest_stress(mos, waveforms, start):
@@ -476,26 +635,32 @@ def main(argv=None):
         admit_pairs(mos)
         held = [transistor for transistor in mos if not transistor.reason]
         roles(held)
-        found = sorted(margins(held, waveforms, start), key=lambda margin: (margin.volts, margin.transistor.path))
-        worst = worst_margin(found)
+        found = margins(held, waveforms, start)
+        worst = {figure: worst_margin(found, figure) for figure in FIGURES}
         stress = largest_stress(mos, waveforms, start)
     except (runs.SimulationError, netlist.NetlistError, HeadroomError) as error:
         print(f"headroom: {error}", file=sys.stderr)
         return 1
 
-    print(f"# saturation margin from {start * 1e6:.3g} us, {len(found)} MOS held, worst first")
+    print(f"# saturation margins from {start * 1e6:.3g} us, {len(held)} MOS held, by figure, worst first")
     for cell, shorted in sorted(dropped.items()):
         print(f"# {len(shorted)} shorted devices of {cell} left out")
-    for margin in found:
-        note = f", {margin.note}" if margin.note else ""
-        print(f"# {margin.volts * 1e3:9.1f} mV  {describe(margin.transistor)} at {margin.time * 1e6:.2f} us{note}")
+    for figure, (rows, devices) in FIGURES.items():
+        kept = sorted((margin for margin in found if margin.figure == figure),
+                      key=lambda margin: (margin.volts, margin.transistor.path))
+        print(f"# {figure}, {rows}: {devices}; {len(kept)} judgements")
+        for margin in kept:
+            print(f"# {margin.volts * 1e3:9.1f} mV  {describe(margin.transistor)} at {margin.time * 1e6:.3f} us, {margin.note}")
     for transistor in mos:
         if transistor.reason and transistor.reason != "outside the held cells":
             print(f"# left out {describe(transistor).split(' (')[0]}: {transistor.reason}")
-    print(f"# worst saturation margin {worst.volts * 1e3:.1f} mV on {describe(worst.transistor)}")
+    for figure, margin in worst.items():
+        print(f"# worst {figure} {margin.volts * 1e3:.1f} mV on {describe(margin.transistor)} at {margin.time * 1e6:.3f} us, "
+              f"{margin.note}")
     print(f"# largest gate voltage {stress.volts:.3f} V, gate to {stress.terminal} of {describe(stress.transistor).split(' (')[0]} "
           f"at {stress.time * 1e6:.2f} us")
-    print(f"sat_margin_mv = {worst.volts * 1e3:.2f}")
+    for figure, margin in worst.items():
+        print(f"{figure} = {margin.volts * 1e3:.2f}")
     print(f"oxide_v = {stress.volts:.4f}")
     return 0
 

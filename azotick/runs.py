@@ -258,9 +258,9 @@ CLOSE_SHARE = 0.5
 # the frequency rises as about T^0.93 at every corner; guesses take a smaller exponent toward a hotter
 # run and a larger one toward a colder run, so that both err toward longer runs
 HOTTER_EXPONENT, COLDER_EXPONENT = 0.85, 1.0
-# the sink's dummy node halfway down a discharge: 0.418 V at 27 C, rising 0.80 to 0.87 mV/K, within
-# 6 mV of this line at tt, slow_cold and fast_hot from -25 to 105 C
-TNOM, DUMMY_SIDE_TNOM, DUMMY_SIDE_SLOPE = 27.0, 0.418, 0.84e-3
+# the sink's dummy node halfway down a discharge: 0.376 V at 27 C, rising 0.85 mV/K, within 3 mV of
+# this line at tt, slow_cold and fast_hot from -25 to 105 C (trim benches of the circuit with VL at 0.6 VH)
+TNOM, DUMMY_SIDE_TNOM, DUMMY_SIDE_SLOPE = 27.0, 0.376, 0.85e-3
 
 
 @dataclass(frozen=True)

@@ -12,8 +12,10 @@ xm4 stage INN tail tail sg13_hv_pmos w=8u l=1.5u ng=1 as=2.32p ad=2.32p ps=16.58
 
 * mirror load
 * narrow mirror with a high vdsat lets the stage node rise before the crossing, which shortens the delay
-xm5 mirror mirror VSS VSS sg13_hv_nmos w=1.5u l=4u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u
-xm6 stage mirror VSS VSS sg13_hv_nmos w=1.5u l=4u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u
+* 1 um wide: the mirror output keeps 12 mV of saturation where the comparator decides at fast_hot (3 mV at
+* 1.5 um, -10 mV at 3 um), and the offset, near 1/l in strong inversion, does not grow
+xm5 mirror mirror VSS VSS sg13_hv_nmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xm6 stage mirror VSS VSS sg13_hv_nmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * gain stage on vddd, x2 load from the iload diode
 xm7 ILOAD ILOAD VDDD VDDD sg13_hv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u

@@ -38,17 +38,20 @@ xq18 diode8 diode8 emitter VSS npn13G2 Nx=1 selft=0
 
 * ptat and ctat resistors
 * xr2 and xr3 stay equal, and their length against xr1 sets the tc of vh
-* tuned to -47 ppm/K on the whole circuit's trim residual, which was 0.96 c at -390 ppm/K
+* tuned on the whole circuit's trim residual, which was 0.96 c at -390 ppm/K: -47 ppm/K at 5840 um, and
+* about -22 ppm/K at 5935 um since vl moved to 0.6 vh, which evens the worst residual of the three corners
 xr1 top8 diode8 VSS rppd w=0.5u l=741u
-xr2 top1 emitter VSS rppd w=0.5u l=5840u
-xr3 top8 emitter VSS rppd w=0.5u l=5840u
+xr2 top1 emitter VSS rppd w=0.5u l=5935u
+xr3 top8 emitter VSS rppd w=0.5u l=5935u
 * emitter lift for the ota input range
 xr4 emitter VSS VSS rppd w=0.5u l=621u
 
 * output string and filters
-* retuned with xr2 for vh = 0.60 v
-xr5 VH VL VSS rppd w=0.5u l=1697u
-xr6 VL VSS VSS rppd w=0.5u l=1697u
+* 15 units of 228.46 um, drawn interleaved; the total, retuned with xr2, holds vh = 0.60 v
+* vl taps 9 units up (vl = 0.6 vh, 0.356 v at fast_hot), so the discharge cascode and the sink legs,
+* 0.29 v together at 105 c, stay saturated through the overshoot below vl
+xr5 VH VL VSS rppd w=0.5u l=1370.76u
+xr6 VL VSS VSS rppd w=0.5u l=2056.14u
 xc1 VH VSS cap_cmim w=36u l=36u
 xc2 VL VSS cap_cmim w=36u l=36u
 

@@ -98,7 +98,7 @@ def test_a_run_starts_halfway_down_with_the_dummy_node_of_its_guess(monkeypatch,
     monkeypatch.setattr(runs, "measure", lambda folder, vddd, timing: (SETTLED, None))
     runs.oscillation(tmp_path, "h", "n", 27, 1.8, 1.2, runs.Guess(10e-6, 4, 0.4321))
     runs.oscillation(tmp_path, "h", "n", 77, 1.8, 1.2)
-    assert starts == [{"midway": True, "dummy_side": 0.4321}, {"midway": True, "dummy_side": pytest.approx(0.418 + 0.042)}]
+    assert starts == [{"midway": True, "dummy_side": 0.4321}, {"midway": True, "dummy_side": pytest.approx(0.376 + 0.0425)}]
 
 
 def test_start_lines_halfway_between_the_thresholds():
@@ -166,11 +166,11 @@ def test_a_like_run_that_settled_close_to_the_noise_over_two_periods_asks_for_on
     assert runs.scaled(measured, 27, 27).rises == rises
 
 
-@pytest.mark.parametrize("temp_to, expected", [(37, 0.4284), (17, 0.4116)])
+@pytest.mark.parametrize("temp_to, expected", [(37, 0.4285), (17, 0.4115)])
 def test_a_scaled_guess_moves_the_dummy_node_of_its_like_run_with_temperature(temp_to, expected):
     measured = waveform.Period(seconds=1e-5, duty=0.5, cycles=1, rises=4, dummy_side=0.42)
     assert runs.scaled(measured, 27, temp_to).dummy_side == pytest.approx(expected, abs=1e-9)
-    assert runs.scaled(replace(measured, dummy_side=None), 27, temp_to).dummy_side == pytest.approx(0.418 + 0.00084 * (temp_to - 27))
+    assert runs.scaled(replace(measured, dummy_side=None), 27, temp_to).dummy_side == pytest.approx(0.376 + 0.00085 * (temp_to - 27))
 
 
 def write_netlist(path):
