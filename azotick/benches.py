@@ -30,10 +30,14 @@ def osc_bench():
     temp, vdd, vddd = runs.corner_value("temp"), runs.corner_value("vdd"), runs.corner_value("vddd")
     measured, timing = runs.oscillation(folder / runs.folder_name("osc", temp), header, netlist, temp, vdd, vddd, timing=True)
     print(f"# settled period {measured.seconds * 1e6:.5f} us at {temp:g} C, VDD {vdd:g} V, VDDD {vddd:g} V")
-    print(f"# comparator delay {timing.delay_high * 1e9:.1f} ns at VH, {timing.delay_low * 1e9:.1f} ns at VL")
-    print(f"# overshoot {timing.overshoot * 1e9:.1f} ns, {100 * timing.overshoot / timing.cycle:.2f} % of the capacitor cycle")
     print(f"freq_khz = {measured.frequency / 1e3:.6g}")
     print(f"duty_pct = {100 * measured.duty:.6g}")
+    # no delay figures where a comparator trips before the ramp crosses its threshold, so a row that needs them has no value
+    if isinstance(timing, runs.Untimed):
+        print(f"# comparator delays not measured: {timing.reason}")
+        return
+    print(f"# comparator delay {timing.delay_high * 1e9:.1f} ns at VH, {timing.delay_low * 1e9:.1f} ns at VL")
+    print(f"# overshoot {timing.overshoot * 1e9:.1f} ns, {100 * timing.overshoot / timing.cycle:.2f} % of the capacitor cycle")
     print(f"delay_ns = {max(timing.delay_high, timing.delay_low) * 1e9:.4g}")
     print(f"delay_pct = {200 * (timing.delay_high + timing.delay_low) / measured.seconds:.4g}")
 

@@ -345,12 +345,31 @@ def settled_run(folder, header, netlist, temp, vdd, vddd, guess=None, timing=Fal
         raise SimulationError(str(error)) from None
 
 
+@dataclass(frozen=True)
+class Untimed:
+    """Why a settled run gave no comparator delays, as where the ramp turns before it crosses a threshold."""
+
+    reason: str
+
+
 def measure(folder, vddd, timing=False):
+    """The settled Period of a run, with its threshold timing if asked.
+
+    A comparator whose offset exceeds the overshoot trips before the ramp crosses its threshold, as in
+    some mismatch samples. The period then stands, and the timing is an Untimed that says why.
+    """
     try:
         times, (out, vh, vl, ramp, reset, set_, dummy_side) = read_columns(Path(folder) / "out.txt", OSC_COLUMNS)
         settled = replace(settled_period(times, out, vddd / 2, reference=vh),
                           dummy_side=halfway_down(times, ramp, vh, vl, dummy_side))
-        return settled, threshold_timing(times, ramp, vh, vl, reset, set_, vddd / 2) if timing else None
+        if not timing:
+            return settled, None
+        try:
+            return settled, threshold_timing(times, ramp, vh, vl, reset, set_, vddd / 2)
+        except (TooShort, Unsettled):
+            raise
+        except WaveformError as error:
+            return settled, Untimed(f"{folder}: {error}")
     except (TooShort, Unsettled) as error:
         raise type(error)(f"{folder}: {error}") from None
     except WaveformError as error:

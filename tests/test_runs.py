@@ -1,8 +1,12 @@
+import shutil
 from dataclasses import replace
+from pathlib import Path
 
 import pytest
 
-from azotick import runs, waveform
+from azotick import benches, runs, waveform
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def test_deck_puts_corner_settings_behind_the_header(tmp_path):
@@ -201,6 +205,35 @@ def test_bench_paths_fail_without_a_netlist(monkeypatch, tmp_path):
 def test_measure_fails_without_a_waveform(tmp_path):
     with pytest.raises(runs.SimulationError, match="no waveform file"):
         runs.measure(tmp_path, 1.2)
+
+
+# ramps of 0.06 and 0.05 V/us between VL = 0.3 V and VH = 0.6 V: 150 ns and 200 ns of delay give a period of
+# 0.319 V over both slopes, and a low comparator that trips 20 ns early turns the ramp 1 mV above VL
+@pytest.mark.parametrize("case, period", [("relaxation_seven_columns.txt", 0.319 / 0.06e6 + 0.319 / 0.05e6),
+                                          ("relaxation_low_early.txt", 0.308 / 0.06e6 + 0.308 / 0.05e6)])
+def test_a_comparator_that_trips_before_its_threshold_leaves_the_period_without_delays(tmp_path, case, period):
+    shutil.copy(CASES / case, tmp_path / "out.txt")
+    measured, timing = runs.measure(tmp_path, 1.2, timing=True)
+    assert measured.seconds == pytest.approx(period, rel=1e-6)
+    assert measured.dummy_side == pytest.approx(0.4)
+    if "early" in case:
+        assert isinstance(timing, runs.Untimed)
+        assert "does not cross VH down, VL down and VL up" in timing.reason
+    else:
+        assert timing.delay_high == pytest.approx(150.5e-9, abs=1e-9)
+        assert timing.delay_low == pytest.approx(200.5e-9, abs=1e-9)
+
+
+def test_the_osc_bench_prints_no_delay_figures_for_an_untimed_run(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(runs, "bench_paths", lambda: ("h", "n", tmp_path))
+    monkeypatch.setattr(runs, "corner_value", lambda name: {"temp": 27.0, "vdd": 1.8, "vddd": 1.2}[name])
+    settled = waveform.Period(seconds=10e-6, duty=0.5, cycles=2)
+    monkeypatch.setattr(runs, "oscillation", lambda *args, **kwargs: (settled, runs.Untimed("the ramp turns above VL")))
+    benches.osc_bench()
+    printed = capsys.readouterr().out
+    assert "freq_khz = 100" in printed and "duty_pct = 50" in printed
+    assert "delay_pct" not in printed and "delay_ns" not in printed
+    assert "# comparator delays not measured: the ramp turns above VL" in printed
 
 
 def fake_solver(monkeypatch, collapses):

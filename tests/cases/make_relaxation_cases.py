@@ -10,11 +10,12 @@ EDGE = 1e-9
 PULSE = 100e-9
 
 
-def relaxation(name, rise, fall, delay_high, delay_low, cycles=4, step=200e-9):
+def relaxation(name, rise, fall, delay_high, delay_low, cycles=4, step=200e-9, dummy_side=None):
     """OUT, VH, VL, the capacitor, reset and set, with the ramp turning as each comparator trips.
 
     The capacitor starts at VL rising with OUT high, overshoots each threshold for its delay and
-    ramps back at the other slope.
+    ramps back at the other slope; a negative delay turns it before the threshold, as a comparator
+    whose offset exceeds the overshoot does. With dummy_side a seventh column holds that constant.
     """
     corners, trips, time = [(0.0, VL)], [], 0.0
     for _ in range(cycles):
@@ -58,11 +59,17 @@ def relaxation(name, rise, fall, delay_high, delay_low, cycles=4, step=200e-9):
     lines = []
     for at in sorted(value for value in times if 0 <= value <= stop):
         values = (out(at), VH, VL, ramp(at), pulse(at, "reset"), pulse(at, "set"))
+        if dummy_side is not None:
+            values += (dummy_side,)
         lines.append(" ".join(f"{at:.12e} {value:.9e}" for value in values))
     (HERE / name).write_text(NOTE + "\n".join(lines) + "\n")
 
 
 relaxation("relaxation_high_slower.txt", rise=0.06e6, fall=0.05e6, delay_high=200e-9, delay_low=150e-9)
 relaxation("relaxation_low_slower.txt", rise=0.06e6, fall=0.05e6, delay_high=150e-9, delay_low=200e-9)
+relaxation("relaxation_low_early.txt", rise=0.06e6, fall=0.05e6, delay_high=150e-9, delay_low=-20e-9, cycles=6,
+           dummy_side=0.4)
+relaxation("relaxation_seven_columns.txt", rise=0.06e6, fall=0.05e6, delay_high=150e-9, delay_low=200e-9, cycles=6,
+           dummy_side=0.4)
 (HERE / "relaxation_garbled.txt").write_text(
     NOTE + " 0.0 1.2 0.0 0.6 0.0 0.3 0.0 0.3 0.0 0.0 0.0 0.0\n 1.0e-9 1.2 1.0e-9 0.6 1.0e-9 0.3\n")
