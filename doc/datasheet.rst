@@ -1,9 +1,9 @@
 Azotick die-temperature sensor
 ==============================
 
-Azotick is an always-on die-temperature sensor for a power-management chip on IHP SG13G2. A PTAT current from an npn13G2 pair with an emitter area ratio of 8 charges and discharges a 4.7 pF cap_cmim capacitor between two thresholds, VH (0.60 V) and VL (0.30 V), which a sub-1 V Banba reference sets. Two comparators and a set-dominant latch turn the triangle on the capacitor into a square wave on OUT near 100 kHz at 27 °C. The frequency is close to proportional to absolute temperature. The counter of the sequencer, running on VDDD, turns it into a reading after a two-point trim at 0 and 100 °C that is linear in frequency.
+Azotick is an always-on die-temperature sensor for a power-management chip on IHP SG13G2. A PTAT current from an npn13G2 pair with an emitter area ratio of 8 charges and discharges a 5.9 pF cap_cmim capacitor between two thresholds, VH (0.60 V) and VL (0.36 V, 0.6 VH), which a sub-1 V Banba reference sets. Two comparators and a set-dominant latch turn the triangle on the capacitor into a square wave on OUT near 100 kHz at 27 °C. The frequency is close to proportional to absolute temperature. The counter of the sequencer, running on VDDD, turns it into a reading after a two-point trim at 0 and 100 °C that is linear in frequency.
 
-The reference is given a small negative temperature coefficient (-47 ppm/K at tt, set by the ratio of R2 to R1). Because the frequency is proportional to T divided by VH - VL, that coefficient adds a quadratic term that cancels the bow of the period from the rppd resistors, the comparator delay and the curvature of Vbe. After the two-point trim the worst error at the specification's fifteen temperatures from -25 to 105 °C is 0.21 °C over the process corners and 0.42 °C over ten mismatch samples, against the specification's ±2 °C.
+The reference is given a small negative temperature coefficient (-21 ppm/K at tt, set by the ratio of R2 to R1). Because the frequency is proportional to T divided by VH - VL, that coefficient adds a quadratic term that cancels the bow of the period from the rppd resistors, the comparator delay and the curvature of Vbe. After the two-point trim the worst error at the specification's fifteen temperatures from -25 to 105 °C is 0.21 °C over the process corners and 0.55 °C over ten mismatch samples, against the specification's ±2 °C.
 
 Block diagram
 -------------
@@ -21,7 +21,7 @@ Block diagram
    +--ICHG--IDIS--ITAILH/L--ILOADH/L----------VH--------VL----------+   |
         |    |      |         |               |         |               |
    +----+----+------+---------+--- relaxosc --+---------+---------------+---+
-   | 4.7 pF cap_cmim, 0.30 uA source always on, 0.60 uA sink steered behind |
+   | 5.9 pF cap_cmim, 0.30 uA source always on, 0.60 uA sink steered behind |
    | its cascodes, comparator input stages on VDD, gain stages, srlatch,    |
    | switch drivers and reference-ready hold on VDDD                        |
    +-----------------------------------+------------------------------------+
@@ -129,7 +129,7 @@ The figures below are taken at three corners of process, supply and temperature.
 Electrical characteristics
 --------------------------
 
-Every figure of this section comes from the CI run of .ci/run on commit 0ff4985 named in the README (2026-12-26), except the supply sensitivity, which names its run. Each whole-circuit run simulates the extracted netlist of the drawn core (wiring capacitance, 5,818 fF in all, and no wire resistance) together with the schematic netlists of comparator, srlatch, outbuf, relaxosc and azotick, which carry estimated wire loads. signoff words these rows "on the schematic" because comparator, srlatch and outbuf have no layout. Min and max are taken over the three corners unless the conditions name mismatch samples, and typical is the tt corner. The frequency sensitivity is the slope between the 0 and 100 °C points of each trim table.
+Every figure of this section comes from the CI run of .ci/run on commit fa2fbe2 named in the README (2026-12-26), except the rows that name another run. Each whole-circuit run simulates the extracted netlist of the drawn core (wiring capacitance, 5,818 fF in all, and no wire resistance) together with the schematic netlists of comparator, srlatch, outbuf, relaxosc and azotick, which carry estimated wire loads. signoff words these rows "on the schematic" because comparator, srlatch and outbuf have no layout. Min and max are taken over the three corners unless the conditions name mismatch samples, and typical is the tt corner. The frequency sensitivity is the slope between the 0 and 100 °C points of each trim table.
 
 .. list-table::
    :header-rows: 1
@@ -144,27 +144,27 @@ Every figure of this section comes from the CI run of .ci/run on commit 0ff4985 
      - Source
    * - Frequency, untrimmed
      - 27 °C
-     - 82.69
-     - 100.63
-     - 124.52
+     - 82.76
+     - 100.79
+     - 124.79
      - kHz
      - osc, extracted core
    * - Frequency, untrimmed
      - 27 °C, tt, 30 mismatch samples (typ is their mean)
-     - 91.02
-     - 101.55
-     - 108.08
+     - 95.40
+     - 101.84
+     - 107.79
      - kHz
      - osc, extracted core
    * - Frequency spread, 1 sigma
      - 27 °C, tt, 30 mismatch samples
      -
-     - 4.02
+     - 3.15
      -
      - %
      - osc, extracted core
    * - Frequency spread, 1 sigma
-     - 27 °C, tt, 200 mismatch samples
+     - 27 °C, tt, 200 mismatch samples, on the circuit before VL moved to 0.6 VH
      -
      - 3.79
      - 4.13 (95 % bound)
@@ -172,55 +172,55 @@ Every figure of this section comes from the CI run of .ci/run on commit 0ff4985 
      - records/spread.txt, extracted core
    * - Frequency
      - -25 °C
-     - 69.48
-     - 84.45
-     - 104.37
+     - 69.61
+     - 84.66
+     - 104.70
      - kHz
      - trim, extracted core
    * - Frequency
      - 105 °C
-     - 102.37
-     - 124.87
-     - 154.84
+     - 102.38
+     - 125.00
+     - 155.19
      - kHz
      - trim, extracted core
    * - Frequency sensitivity
      - 0 to 100 °C
-     - 0.253
-     - 0.311
+     - 0.252
+     - 0.310
      - 0.388
      - kHz/°C
      - trim, extracted core
    * - Frequency sensitivity
      - 0 to 100 °C, tt, 10 mismatch samples
-     - 0.291
+     - 0.300
      -
-     - 0.334
+     - 0.329
      - kHz/°C
      - trim, extracted core
    * - Duty cycle of OUT
      - at each corner's own supply and temperature
      - 49.91
-     - 50.09
-     - 50.14
+     - 50.08
+     - 50.12
      - %
      - osc, extracted core
    * - Error after two-point trim, largest magnitude
      - -25 to 105 °C at the fifteen temperatures, trimmed at 0 and 100 °C
      -
-     - 0.092
-     - 0.211
+     - 0.098
+     - 0.208
      - °C
      - trim, extracted core
    * - Error after two-point trim, largest magnitude
      - -25 to 105 °C at the fifteen temperatures, tt, 10 mismatch samples
-     - 0.098
+     - 0.101
      -
-     - 0.417
+     - 0.553
      - °C
      - trim, extracted core
    * - Supply sensitivity
-     - steepest slope between neighbouring supplies of 1.62, 1.8, 2.5, 3.3 and 3.6 V, at -25, 27 and 105 °C (CI run of fa54d29)
+     - steepest slope between neighbouring supplies of 1.62, 1.8, 2.5, 3.3 and 3.6 V, at -25, 27 and 105 °C (CI run of fa54d29, on the circuit before VL moved to 0.6 VH)
      - 0.107
      - 0.120
      - 0.138
@@ -228,44 +228,44 @@ Every figure of this section comes from the CI run of .ci/run on commit 0ff4985 
      - supply, extracted core
    * - Supply sensitivity
      - as above, with only 1.62 V, 3.6 V and the corner's own supply at -25 and 105 °C
-     - 0.080
      - 0.081
-     - 0.087
+     - 0.089
+     - 0.090
      - °C/V
      - supply, extracted core
    * - Reading shift with VDDD
      - 27 °C, trimmed at VDDD 1.08 V, read at 1.32 V
-     - 0.091
-     - 0.158
-     - 0.230
+     - 0.080
+     - 0.155
+     - 0.224
      - °C
      - vddd, extracted core
    * - Power, both supplies
      - 1.8 V, 27 °C, tt
      -
-     - 7.92
+     - 7.90
      -
      - µW
      - power, extracted core
    * - Start-up time
      - 10 µs ramp of both supplies, to both loops settled and a full period of OUT
-     - 68.6
-     - 85.8
-     - 85.8
+     - 68.4
+     - 97.0
+     - 97.0
      - µs
      - startup, extracted core
    * - Start-up time
      - ff, -25 °C, 1.62 V, where the PTAT start-up is weakest
      -
      -
-     - 56.9
+     - 66.7
      - µs
      - startup, extracted core
    * - Start-up time
      - VDDD 10 µs before VDD, 10 µs after and 100 µs after, tt and slow_cold, from the later supply
-     - 24.3
+     - 23.9
      -
-     - 85.8
+     - 97.0
      - µs
      - startup, extracted core
    * - Edges of OUT before VH reaches 0.5 V
@@ -277,34 +277,34 @@ Every figure of this section comes from the CI run of .ci/run on commit 0ff4985 
      - startup, extracted core
    * - VH
      - core under its loads
-     - 0.5928
-     - 0.5983
-     - 0.6019
+     - 0.5943
+     - 0.5986
+     - 0.6014
      - V
      - core configuration, extracted core alone
    * - VL
      - core under its loads
-     - 0.2964
-     - 0.2991
-     - 0.3009
+     - 0.3566
+     - 0.3592
+     - 0.3609
      - V
      - core configuration, extracted core alone
    * - Comparator delay at VH
      - in the running oscillator, at each corner's own supply and temperature
-     - 97.8
-     - 149.4
-     - 208.2
+     - 94.2
+     - 149.3
+     - 211.2
      - ns
      - osc, extracted core
    * - Four comparator delays as a share of the period
      - at each corner's own supply and temperature
-     - 5.77
+     - 5.78
      - 6.00
-     - 6.00
+     - 5.86
      - %
      - osc, extracted core
 
-The three frequency rows at -25, 27 and 105 °C take each corner at its own supplies. The largest trimmed error comes at -25 °C at tt, slow_cold and in the mismatch sample with the largest error (sample 1), and at 70 °C at fast_hot. The fixed-seed samples are not those of earlier runs, because the kit draws mismatch device by device in netlist order and the layout's shorted dummies are now left out of the simulated netlist (design notes, Simulation cost). The supply sensitivity's first row comes from the last CI run that took all five supplies at every temperature, whose steepest slopes lay at 105 °C between 3.3 and 3.6 V.
+The three frequency rows at -25, 27 and 105 °C take each corner at its own supplies. The largest trimmed error comes at 80 °C at tt, at -25 °C at slow_cold and in the mismatch sample with the largest error (sample 2), and at 70 °C at fast_hot. The reference's coefficient was retuned with VL at 0.6 VH so that the worst errors at slow_cold and fast_hot are about equal (design notes, Comparator delay and the trim error). The supply sensitivity's first row comes from the last CI run that took all five supplies at every temperature, on the circuit before VL moved to 0.6 VH, whose steepest slopes lay at 105 °C between 3.3 and 3.6 V.
 
 Design margins
 --------------
@@ -323,14 +323,14 @@ These rows judge the circuit rather than its function at the port. They come fro
      - Limit
    * - Phase margin of the PTAT generator loop
      - 57.2
-     - 59.4
-     - 55.0
+     - 59.3
+     - 54.9
      - deg
      - at least 45
    * - Phase margin of the reference loop
-     - 83.9
-     - 85.6
-     - 82.9
+     - 83.4
+     - 85.1
+     - 82.4
      - deg
      - at least 45
    * - Largest gate-oxide voltage, steady state at 3.6 V
@@ -341,8 +341,8 @@ These rows judge the circuit rather than its function at the port. They come fro
      - at most 3.3
    * - Largest gate-oxide voltage during the 10 µs ramp to 3.6 V
      -
-     - 2.91
-     - 3.23
+     - 3.02
+     - 3.22
      - V
      - at most 3.3
    * - Largest gate-oxide voltage, VDD at 3.6 V and VDDD off
@@ -351,20 +351,44 @@ These rows judge the circuit rather than its function at the port. They come fro
      - 3.08
      - V
      - at most 3.3
-   * - Smallest saturation margin, 1.62 V
+   * - Saturation margin of the amplifier transistors, comparators where they decide, 1.62 V
      -
-     - -2.13
-     - -69.59
+     - 57.2
+     - 12.0
+     - mV
+     - at least 0
+   * - Saturation margin of the amplifier transistors, comparators where they decide, 3.6 V
+     -
+     - 57.8
+     - 12.4
+     - mV
+     - at least 0
+   * - Saturation margin of every source, sink, mirror and cascode, 1.62 V
+     -
+     - 40.0
+     - 26.1
+     - mV
+     - at least 0
+   * - Saturation margin of every source, sink, mirror and cascode, 3.6 V
+     -
+     - 40.3
+     - 26.6
+     - mV
+     - at least 0
+   * - Saturation margin of the comparators at their recovery crossing, 1.62 V
+     -
+     - 4.0
+     - -12.4
      - mV
      - at least 0, not met
-   * - Smallest saturation margin, 3.6 V
+   * - Saturation margin of the comparators at their recovery crossing, 3.6 V
      -
-     - -2.11
-     - -70.20
+     - 4.0
+     - -12.3
      - mV
      - at least 0, not met
 
-The saturation margins are not met. At slow_cold the low comparator's pair device (xlow.xm4) touches its triode edge for an instant as the capacitor voltage climbs back through VL. At fast_hot the discharge cascode (xosc.xm19) leaves saturation at the end of each discharge, when the capacitor is 10 mV below VL. The trim, supply and start-up figures above were all taken with these margins as they are. signoff/pending and the design notes give the attempts made on each.
+Each amplifier transistor is judged where it works: the error amplifiers over whole half periods of the capacitor ramp, and each comparator's pair, tail and mirror at the crossing it decides (vc falling through VL for the low comparator, rising through VH for the high one). The smallest margins there are the comparator mirror outputs (xhigh.xm6). Every other current source, sink, mirror and cascode is judged from one turning point of the capacitor voltage to the next, the overshoot past each threshold included; the smallest are the discharge cascode and the sink legs, which share what the stack has under VL. Each comparator is also judged at its other crossing, while it recovers from overdrive. There the low comparator's pair device (xlow.xm4) is out of saturation at fast_hot as the capacitor voltage climbs back through VL, because the fully tipped stage rides up to its triode edge, which bounds its swing. That crossing does not time the period, since the latch has already changed state. signoff/pending and the design notes give the attempts made on it.
 
 Main curves
 -----------
@@ -372,22 +396,22 @@ Main curves
 .. figure:: frequency_temperature.png
    :alt: frequency of OUT against temperature at tt, slow_cold and fast_hot
 
-   Untrimmed frequency against temperature at each corner's own supplies. The points are the transistor runs of the trim bench at the fifteen temperatures on the extracted core (CI run of 0ff4985) and the lines are the model's 1 °C sweeps (model/sweep, see Model). The model's frequency lies 0.8 to 1.0 % above the transistor points, which the trim removes.
+   Untrimmed frequency against temperature at each corner's own supplies. The points are the transistor runs of the trim bench at the fifteen temperatures on the extracted core (CI run of fa2fbe2) and the lines are the model's 1 °C sweeps (model/sweep, see Model). The model's frequency lies 0.83 to 1.12 % above the transistor points, which the trim removes.
 
 .. figure:: trim_residual.png
    :alt: error after the two-point trim against temperature
 
-   Reading minus temperature after the two-point trim at 0 and 100 °C. The points are the transistor runs at the three corners and the grey lines the ten mismatch samples at tt (trim bench at the fifteen temperatures, extracted core, CI run of 0ff4985). The coloured lines are the model's 1 °C sweeps, each trimmed in the same way.
+   Reading minus temperature after the two-point trim at 0 and 100 °C. The points are the transistor runs at the three corners and the grey lines the ten mismatch samples at tt (trim bench at the fifteen temperatures, extracted core, CI run of fa2fbe2). The coloured lines are the model's 1 °C sweeps, each trimmed in the same way.
 
 .. figure:: frequency_supply.png
    :alt: frequency change against VDD at -25, 27 and 105 degrees
 
-   Frequency change from its value at VDD = 1.8 V against VDD at -25, 27 and 105 °C, at each corner with its own VDDD. The points are the transistor runs of the supply bench (extracted core, CI run of bc00a76) and the lines the model's supply sweeps (make sweep on 109ed39, before the dummy leg of the sink moved to VDDD). At tt, 27 °C, 1 °C is 3,090 ppm of the frequency. The largest change, 304 ppm at fast_hot, 105 °C and 3.6 V, moves that corner's reading by about 0.08 °C.
+   Frequency change from its value at VDD = 1.8 V against VDD at -25, 27 and 105 °C, at each corner with its own VDDD. The points are the transistor runs of the supply bench (extracted core, CI run of bc00a76) and the lines the model's supply sweeps (make sweep on 109ed39, before the dummy leg of the sink moved to VDDD), both on the circuit before VL moved to 0.6 VH. The CI supply bench no longer takes 1.8 V at -25 and 105 °C, so the plot was not made again. At tt, 27 °C, 1 °C is 3,090 ppm of the frequency. The largest change, 304 ppm at fast_hot, 105 °C and 3.6 V, moves that corner's reading by about 0.08 °C.
 
 .. figure:: startup.png
    :alt: VH and OUT against time after the supply ramp
 
-   VH and OUT at tt, 27 °C, with VDD and VDDD ramped together from 0 in 10 µs (start-up bench, extracted core, CI run of 0ff4985). VH passes 0.5 V at 65.2 µs, and the first edge of OUT follows. The dashed line marks the start-up time of 85.8 µs, when both loops are within 1 % and a full period has passed.
+   VH and OUT at tt, 27 °C, with VDD and VDDD ramped together from 0 in 10 µs (start-up bench, extracted core, CI run of fa2fbe2). VH passes 0.5 V at 72.1 µs, and the first edge of OUT follows at 78.4 µs. The dashed line marks the start-up time of 97.0 µs, when both loops are within 1 % and a full period has passed.
 
 The plots are drawn by ``python3 tools/plots.py RUN``, where RUN is the spec folder of a sign-off run of the sensor (build/signoff/azotick/spec of the CI run named above). The script also reads the model's sweeps from model/sweep and fails, naming the missing file, when any input of a plot is absent. It needs matplotlib.
 
@@ -400,27 +424,27 @@ Every part is trimmed at two die temperatures, 0 and 100 °C. Its frequency is m
 
    T = 100\,^{\circ}\mathrm{C} \cdot \frac{f - f_0}{f_{100} - f_0}
 
-The reading is linear in frequency and not in period, because the frequency is close to proportional to absolute temperature. Both points must be measured on every part, since the sensitivity of the ten mismatch samples ranges from 0.291 to 0.334 kHz/°C and the frequency of thirty samples at 27 °C spreads by 4.0 % (1 sigma). An error in the chamber temperature at a trim point goes straight into the reading, at full weight at that point and in proportion to the distance from the other point elsewhere. The trimmed errors in this datasheet take the trim temperatures as exact.
+The reading is linear in frequency and not in period, because the frequency is close to proportional to absolute temperature. Both points must be measured on every part, since the sensitivity of the ten mismatch samples ranges from 0.300 to 0.329 kHz/°C and the frequency of thirty samples at 27 °C spreads by 3.1 % (1 sigma). An error in the chamber temperature at a trim point goes straight into the reading, at full weight at that point and in proportion to the distance from the other point elsewhere. The trimmed errors in this datasheet take the trim temperatures as exact.
 
-The sensor must be trimmed with the same VDDD that it is read with, because the reading moves by up to 0.23 °C when VDDD goes from 1.08 to 1.32 V (see Caveats). VDD matters much less (0.14 °C/V at most).
+The sensor must be trimmed with the same VDDD that it is read with, because the reading moves by up to 0.22 °C when VDDD goes from 1.08 to 1.32 V (see Caveats). VDD matters much less (0.14 °C/V at most).
 
 Reading the output
 ------------------
 
-OUT is asynchronous to the counter's clock and must be synchronized into its domain before edges are counted. A reading must not begin within 200 µs of the later supply coming up, which is the specification's start-up limit (85.8 µs was the longest start-up in the runs). Either of two methods can be used.
+OUT is asynchronous to the counter's clock and must be synchronized into its domain before edges are counted. A reading must not begin within 200 µs of the later supply coming up, which is the specification's start-up limit (97.0 µs was the longest start-up in the runs). Either of two methods can be used.
 
 Period counting
    The counter counts cycles of a reference clock of frequency f_ref over N whole periods of OUT, from one rising edge to the N-th rising edge after it. The count is M = N·f_ref/f, so f = N·f_ref/M. With the trim stored as counts M0 and M100 over the same N, the reading is T = 100 °C·(1/M - 1/M0)/(1/M100 - 1/M0), which needs one division a reading. One clock cycle changes the reading by about f²/(N·f_ref·S), where S is the sensitivity in Hz/°C.
 
 Window counting
-   The counter counts rising edges K of OUT in a window of length T_w timed by the reference clock. The count is K = f·T_w, and the reading T = 100 °C·(K - K0)/(K100 - K0) is linear in the count. One count is 1/(T_w·S) of temperature, so at tt, where S is 311 Hz/°C, a resolution of 0.1 °C needs a window of 32 ms.
+   The counter counts rising edges K of OUT in a window of length T_w timed by the reference clock. The count is K = f·T_w, and the reading T = 100 °C·(K - K0)/(K100 - K0) is linear in the count. One count is 1/(T_w·S) of temperature, so at tt, where S is 310 Hz/°C, a resolution of 0.1 °C needs a window of 32 ms.
 
-Both methods take the frequency relative to the reference clock. A relative change ε of that clock between trim and reading moves the reading by about ε·f/S, which at tt, 27 °C is 0.32 °C for every 0.1 % of clock error.
+Both methods take the frequency relative to the reference clock. A relative change ε of that clock between trim and reading moves the reading by about ε·f/S, which at tt, 27 °C is 0.33 °C for every 0.1 % of clock error.
 
 Period jitter and averaging
 ---------------------------
 
-ngspice's devices are silent in transient, so the period jitter is an estimate from .noise analyses at tt on the extracted core, not a transient figure. benches/noise_comparator.sp gives each comparator's input-referred noise at its trip point, biased from the core as in the oscillator, and benches/noise_reference.sp gives the noise of VH, VL, the window VH - VL and the charge current of the core under the oscillator's loads. azotick/noise.py turns the spectra into time. A threshold error moves the capacitor's turning point, so it lengthens both ramps of that cycle and counts twice, and a charge-current error changes the slope of both ramps.
+ngspice's devices are silent in transient, so the period jitter is an estimate from .noise analyses at tt on the extracted core, not a transient figure. The estimate below was made on the circuit before VL moved from 0.5 VH to 0.6 VH and the capacitor from 4.7 to 5.9 pF, and has not been made again. The ramp is now 20 % slower, so the comparator share of the jitter, which goes as the input noise over the ramp slope, is about 25 % larger. benches/noise_comparator.sp gives each comparator's input-referred noise at its trip point, biased from the core as in the oscillator, and benches/noise_reference.sp gives the noise of VH, VL, the window VH - VL and the charge current of the core under the oscillator's loads. azotick/noise.py turns the spectra into time. A threshold error moves the capacitor's turning point, so it lengthens both ramps of that cycle and counts twice, and a charge-current error changes the slope of both ramps.
 
 At 27 °C each comparator has 179 µV rms of input noise from 1 kHz to 1/(2·t_d) (3.3 MHz), the window carries 239 µV over the same band and 81 µV from 0.1 Hz to 1 kHz, and the charge current 1060 ppm from 1 kHz to 50 kHz and 420 ppm from 0.1 Hz to 1 kHz. One period of 0.1 °C is 3.07 ns at 27 °C (0.311 kHz/°C at 100.6 kHz).
 
@@ -464,11 +488,11 @@ Model
 
 model/azotick.va is a Verilog-A model under OpenVAF with the ports of the top level. It integrates phase on an internal node at the rate f(T, VDD) and shapes OUT from it without events. The threshold window, the ramp slope of the capacitor and the comparator delay enter as cubics in temperature with a linear supply term, fitted to block runs on the extracted core at the same corner.
 
-In the model bench runs of ``make sweep`` the model and the transistors, each trimmed at 0 and 100 °C, agree within 0.035 °C at tt, 0.026 °C at slow_cold and 0.033 °C at fast_hot at nine temperatures from -25 to 105 °C, against the specification's 0.5 °C (row model_agreement at tt in CI, README). The untrimmed model frequency lies 0.8 to 1.0 % above the transistors' at those temperatures, which the trim removes.
+In the model bench runs of ``make sweep`` the model and the transistors, each trimmed at 0 and 100 °C, agree within 0.035 °C at tt, 0.033 °C at slow_cold and 0.031 °C at fast_hot at nine temperatures from -25 to 105 °C, against the specification's 0.5 °C (row model_agreement at tt in CI, README). The untrimmed model frequency lies 0.83 to 1.12 % above the transistors' at those temperatures, which the trim removes.
 
-The 1 °C sweeps from -25 to 105 °C and the supply sweeps from 1.62 to 3.6 V in model/sweep were made by ``make sweep`` on commit 109ed39, with the model bench at each corner (model/sweep/record.txt). Their worst trimmed errors are 0.102 °C at tt and 0.222 °C at slow_cold, both at -25 °C, and 0.165 °C at fast_hot at 66 °C. At fast_hot the worst error falls between the transistor runs at 60 and 70 °C of the trim bench, which reads the specification's fifteen temperatures, 10 °C apart from -20 to 100 °C. The seven temperatures that the bench read before (25 °C apart) gave 0.1293 °C at fast_hot where the fifteen give 0.1305 °C (design notes, Temperature grid).
+The 1 °C sweeps from -25 to 105 °C and the supply sweeps from 1.62 to 3.6 V in model/sweep were made by ``make sweep`` on commit fa2fbe2, the circuit of the CI run, with the model bench at each corner (model/sweep/record.txt). Their worst trimmed errors are 0.114 °C at tt at 69 °C, 0.192 °C at slow_cold at -25 °C and 0.239 °C at fast_hot at 61 °C. At tt and fast_hot the worst error falls between the transistor runs of the trim bench, which reads the specification's fifteen temperatures, 10 °C apart from -20 to 100 °C, so a 1 °C sweep can find more than the fifteen temperatures do (0.098 and 0.208 °C in the trim rows), besides the up to 0.035 °C by which model and transistors differ.
 
-The model follows the supply dependence only roughly. Its linear supply terms, fitted to block runs at 1.62 and 3.6 V on 109ed39, raise the frequency by at most 42 ppm at 3.6 V, where the transistor runs of CI raise it by 118 to 304 ppm. The difference is below 0.1 °C of reading, and the supply figures of this datasheet come from the transistor runs.
+The model follows the supply dependence only roughly. Its linear supply terms, fitted to block runs at 1.62 and 3.6 V at 27 °C, raise the frequency by 155 to 199 ppm from 1.8 to 3.6 V, where the transistor runs of CI at tt raise it by 103 ppm at -25 °C, 141 ppm at 27 °C and 314 ppm at 105 °C. The difference is below 0.1 °C of reading, and the supply figures of this datasheet come from the transistor runs.
 
 Layout
 ------
@@ -477,20 +501,20 @@ Layout
    :alt: layout of the drawn core
    :width: 50 %
 
-   The drawn core (ptat, vref, both amplifiers and the bias bank), 0.091 mm².
+   The drawn core (ptat, vref, both amplifiers and the bias bank), 0.092 mm².
 
-The core is drawn by layout/core.py as one cell. It holds the npn13G2 units in two common-centroid arrays with a ring of dummies and the rppd resistors as one column of straight segments, with R2a and R2b interleaved around R1. In the core configuration of the same CI run it passed DRC with no violation, matched LVS (151 devices and 10 ports), and met the reference window at the three corners, LU.b (11.5 µm against 20 µm) and the wide-line spacing rules. The oscillator, the comparators, the latch and the output buffer are not drawn yet.
+The core is drawn by layout/core.py as one cell. It holds the npn13G2 units in two common-centroid arrays with a ring of dummies and the rppd resistors as one column of straight segments, with R2a and R2b interleaved around R1 and the R3 string's fifteen equal units interleaved about its VL tap. In the core configuration of the same CI run it passed DRC with no violation, matched LVS (151 devices and 10 ports), and met the reference window at the three corners, LU.b (11.5 µm against 20 µm) and the wide-line spacing rules. The oscillator, the comparators, the latch and the output buffer are not drawn yet.
 
 Caveats
 -------
 
 The 8x units of the PTAT pair run at about 6 nA each, with Vbe near 0.53 V. That is below the current range in which the kit's npn13G2 model was fitted, so the curvature of Vbe there is an extrapolation of the model. The bow that the reference coefficient cancels, and with it the trimmed error, rests on that curvature. The two-point trim removes offset and gain but not a bow, so silicon with a different curvature will show a larger trimmed error until R2a and R2b are retuned.
 
-The reading depends on VDDD, because the comparator gain stages, the latch and the switch drivers run from it. With the trim at VDDD 1.08 V and the reading at 1.32 V, the reading at 27 °C moves by 0.16 °C at tt, 0.23 °C at slow_cold and 0.09 °C at fast_hot (vddd_shift). That is about 1 °C per volt of VDDD at slow_cold, so VDDD should be the same at trim and in use and be held within its regulation.
+The reading depends on VDDD, because the comparator gain stages, the latch and the switch drivers run from it. With the trim at VDDD 1.08 V and the reading at 1.32 V, the reading at 27 °C moves by 0.15 °C at tt, 0.22 °C at slow_cold and 0.08 °C at fast_hot (vddd_shift). That is about 1 °C per volt of VDDD at slow_cold, so VDDD should be the same at trim and in use and be held within its regulation.
 
 Only the core is drawn and extracted. The capacitor, comparators, latch and buffer are schematic netlists with estimated wire loads, and the core's extraction holds no wire resistance. The frequency will move when they are drawn, which the trim absorbs, and the trimmed error must be checked again then.
 
-The mismatch figures of CI rest on ten fixed-seed samples for the trimmed error and thirty for the frequency spread. The record of 200 samples (records/spread.txt) gives a spread of 3.79 % with a 95 % upper bound of 4.13 %, between the 3.31 % and 4.02 % of two sets of thirty samples (CI runs of fa54d29 and 0ff4985) and below the specification's 5 %. In the same record the comparator delay takes 2.4 to 9.2 % of the period (5.997 % without mismatch), as the comparators' offsets move their delays. A fixed share is removed by the trim, and the trimmed error under mismatch is judged by trim_error_mismatch. The record of trimmed errors over 60 samples (records/trim.txt) gives a worst error of 0.724 °C and a mean worst of 0.261 °C, with no sample above 1 °C, read at the seven temperatures that the bench then used; the record at the fifteen is still to be made.
+The mismatch figures of CI rest on ten fixed-seed samples for the trimmed error and thirty for the frequency spread. Thirty samples give 3.15 % in the CI run named in the README, on the circuit with VL at 0.6 VH. The record of 200 samples (records/spread.txt), made on the circuit before VL moved and not made again since, gives 3.79 % with a 95 % upper bound of 4.13 %, between the 3.31 % and 4.02 % of two sets of thirty samples on that circuit (CI runs of fa54d29 and 0ff4985) and below the specification's 5 %. In the same record the comparator delay takes 2.4 to 9.2 % of the period (5.997 % without mismatch), as the comparators' offsets move their delays. Where a comparator's offset exceeds the overshoot past its threshold, the ramp turns before it crosses the threshold, as in one of the thirty samples of CI, and the delay has no meaning there. A fixed share is removed by the trim, and the trimmed error under mismatch is judged by trim_error_mismatch. The record of trimmed errors over 60 samples (records/trim.txt) gives a worst error of 0.724 °C and a mean worst of 0.261 °C, with no sample above 1 °C, read at the seven temperatures that the bench then used, on the circuit before the dummy leg moved to VDDD and VL to 0.6 VH; the record at the fifteen is still to be made.
 
 The supply figures are near the resolution of the runs. Periods that pass under different solver fallbacks agree within about 50 ppm, and the neighbour slope resolves about 0.05 °C/V between 3.3 and 3.6 V (README, Simulation cost).
 

@@ -95,6 +95,9 @@ Whole circuit
    * - With VDDD 10 µs after VDD at tt, OUT gave four pulses 0.1 µs wide near 29 µs while VH was below 0.03 V, and with both supplies together one rising edge came before the reference was ready
      - The hold blocked reset only. Its pull-up needs a bias from the core and lags a VDDD ramp, and with vc below VL the set-dominant latch set Q as soon as VDDD came up.
      - While unready is high the hold masks set and holds Q low, so the capacitor stays discharged and OUT low. A 500 fF capacitor from VDDD makes unready follow a VDDD ramp, the pull-up is a 0.3/100 µm PMOS with its gate on VSS, and a 60 nA copy of the sink reference behind xm28 lets unready fall over a few microseconds once VH passes about 0.4 V. In whole-circuit runs from a ramp on the extracted core (outside CI) the first edge of OUT came at VH = 0.572 V (tt, VDDD 10 µs late), 0.526 V (fast_hot), and 0.597 V (slow_cold, VDDD 10 µs early and late), with no edge before VH passed 0.5 V. The rows startup_quiet and vddd_sequence_quiet hold it in CI.
+   * - After the discharge stack change, one edge of OUT before VH reached 0.5 V at fast_hot (startup_quiet), the first edge at VH = 0.490 V, and the same with VDDD 10 µs early or late
+     - The release by the 60 nA copy came about 0.15 µs earlier against VH than on the circuit before, whose first edge at fast_hot came at VH = 0.52 V, about 0.5 µs after VH reached 0.5 V. What moved it was not isolated: without the new 0.2 pF on ncasc the early edge stayed. A 680 fF capacitor on unready gave its first edge at VH = 0.516 V.
+     - The release copy xm34 takes 0.45 of a sink leg instead of 0.6 (4.5/20 µm against the 10/20 µm legs, 45 nA at tt): the first edge comes at VH = 0.527 V at fast_hot and 0.602 V at slow_cold (signoff sim of the start-up bench at both corners outside CI, extracted core).
    * - With VDDD off and VDD at 3.6 V, 36 gate-terminal pairs on 15 MOS exceeded 3.3 V at ff, 105 °C
      - The IDIS replica switch (xm9, gate on VDDD) opened, so IDIS rose to VDD, pcasc fell to 0.05 V and vc charged to VDD with both steering switches open.
      - A second switch xm31 with its gate on ncasc, in parallel with xm9, keeps the replica leg closed without VDDD, and a PMOS xm32 from vc to VSS with its gate on VDDD clamps vc while VDDD is off and stays off in operation. From power-up with VDDD at 0 (outside CI, 150 µs) vc settles at 0.53 V, pcasc at 2.49 V and IDIS at 0.53 V at ff, 105 °C, 3.6 V, and vc at 0.76 V at ss, -25 °C, 3.6 V. The row oxide_vddd_off judges every MOS in that state.
@@ -154,7 +157,7 @@ CI is budgeted against a reference run that never changes: the osc run at tt of 
 
 Leaving the dummies out changes the fixed-seed mismatch samples, because the kit draws each device's mismatch in turn in netlist order and the dummies took draws of their own. The samples of CI are therefore other samples of the same distribution: freq_spread reads 4.02 % over the thirty where the samples before gave 3.31 %, against 3.79 % (95 % bound 4.13 %) over the 200 of the spread record, and every sample's frequency at 27 °C differs from its namesake's before by 0.02 to 15 %. The nominal runs are unchanged.
 
-The dummy node is the one node whose memory carries over from one cycle to the next. While the sink discharges the capacitor, dummy_side floats between the open dummy switch and the dummy cascode and creeps up through the cascode's subthreshold current (0.35 V just after the switch opens, 0.435 V at the end of the discharge at tt, 27 °C). An operating point puts it at its asymptote, 0.677 V, and the charge it then gives up when the dummy switch closes made the first whole period 392 ppm short. Held at 0.418 V the first whole period lies within 4 ppm of the settled one at tt, 27 °C, within 6 ppm at slow_cold and 22 ppm at fast_hot. Away from 27 °C it lies 10 to 75 ppm out, because the bias lines of the source and sink (ncasc and pcasc about 2 mV, the sink node 2.2 mV) settle to their switching average over the first periods, and in mismatch samples at 27 °C it lies 18 to 68 ppm out, so two whole periods serve only where a like run at the same temperature has shown them to. VH's mean is not judged over two whole periods: a start halfway down a ramp leaves a charge on the thresholds' filters that moves VH and VL together by 70 to 100 ppm over the first period while the period moves by 3.5 ppm (tt, 27 °C). The step that the check allows over two periods bounds what is left to come because the later steps of every run here decayed by a ratio of 0.03 to 0.25 a period.
+The dummy node is the one node whose memory carries over from one cycle to the next. While the sink discharges the capacitor, dummy_side floats between the open dummy switch and the dummy cascode and creeps up through the cascode's subthreshold current (0.35 V just after the switch opens, 0.435 V at the end of the discharge at tt, 27 °C). An operating point puts it at its asymptote, 0.677 V, and the charge it then gives up when the dummy switch closes made the first whole period 392 ppm short. Held at 0.418 V the first whole period lies within 4 ppm of the settled one at tt, 27 °C, within 6 ppm at slow_cold and 22 ppm at fast_hot. Away from 27 °C it lies 10 to 75 ppm out, because the bias lines of the source and sink (ncasc and pcasc about 2 mV, the sink node 2.2 mV) settle to their switching average over the first periods, and in mismatch samples at 27 °C it lies 18 to 68 ppm out, so two whole periods serve only where a like run at the same temperature has shown them to. VH's mean is not judged over two whole periods: a start halfway down a ramp leaves a charge on the thresholds' filters that moves VH and VL together by 70 to 100 ppm over the first period while the period moves by 3.5 ppm (tt, 27 °C). The step that the check allows over two periods bounds what is left to come because the later steps of every run here decayed by a ratio of 0.03 to 0.25 a period. The lower ncasc of the discharge stack change (Saturation) moved the node down: halfway down a discharge it sits at 0.376 V at 27 °C and rises 0.85 mV/K at all three corners, within 3 mV of that line from -25 to 105 °C (signoff sim of the trim bench at each corner outside CI, extracted core), so the first guess takes that line.
 
 The trim bench on the fifteen temperatures, before (7f8134f, grid restored) and after these changes, on the same machine with other runs beside it:
 
@@ -181,7 +184,7 @@ The trim bench on the fifteen temperatures, before (7f8134f, grid restored) and 
 
 Solver options tried on the osc deck at tt and not kept: trtol = 10 (-9 % of CPU, period -22 ppm), trtol = 14 (-15 %, -48 ppm) and trtol = 20 (-21 %, and one period 9,376 ppm short); itl4 = 20 and 40 (no change, since every one of the 1,800 rejected time points of a run is rejected for its truncation error, not for Newton's method); the core's settle over 100 µs instead of 200 µs (VH off by up to 680 ppm at slow_cold, 105 °C, where 200, 400 and 800 µs agree within 0.05 ppm) and in 2 or 5 µs steps (about 5 % less of a settle that is a fifth of a run, VH within 0.13 ppm; not kept, for too little gain); and the core's operating point by Newton's method from the like run's, with every node of it as .nodeset (0.4 s against 3.5 s, VH within 0.26 ppm of the pseudo-transient's). 7 of 56 steps along the trim benches' temperatures, all at 60 °C and above, diverged to NaN, and an operating point that has diverged leaves a pseudo-transient in the same deck nothing to start from. With Newton's method alone (gminsteps and srcsteps at 0) a divergence fails within 2 s and the pseudo-transient can follow in a deck of its own, but the trim bench at tt then took 270 s against 284 s, and its frequencies moved by 4 to 8 ppm against runs that settled by the pseudo-transient, so a bench in which some runs fall back carries a step of that size between them (trim_error at tt 0.0904 against 0.0920 °C). It was not kept.
 
-The CPU time of a whole CI run moves with the load that the host puts on eight processes at once. Two CI runs on clean clones, of bde3cd0 and of 14838a3, took 7,733 and 8,257 s of CPU although the second simulated 7 % less (the osc bench's mismatch samples no longer made again at full length), while the reference run alone took 28.44, 28.53 and 27.75 s over the same two hours. The ratio of the first was 272, that of the second 298, so one CI run gives the ratio within about 7 %. The run margin was then cut from 0.2 to 0.1 periods, since guesses scaled from a like run err 0.3 to 1 % long and a first guess takes the slowest corner's period, which saves about 3 % of every whole-circuit run. The CI run of 0ff4985, with every change above, took 7,758 s of CPU, 274 reference runs against the reference taken just before it (28.34 s) and 282 against the one just after (27.54 s). Two further CI runs of the same simulations, of 6009b74 and a4b2dd7, gave 274 and 317 (7,785 s over 28.44 s, 8,432 s over 26.60 s), so the ratio is not held under 280 and the item stays open (ci-budget). What is left lies, by the single-bench CPU times in the README, in the trim bench's ten mismatch samples (150 runs, about 45 % of CI), the start-up bench's eleven runs of 150 to 400 µs from a supply ramp in 50 ns steps (about 12 %), the core's pseudo-transient settle of about 3.5 s before each whole-circuit run (about 12 %), and the third whole period that most runs still need.
+The CPU time of a whole CI run moves with the load that the host puts on eight processes at once. Two CI runs on clean clones, of bde3cd0 and of 14838a3, took 7,733 and 8,257 s of CPU although the second simulated 7 % less (the osc bench's mismatch samples no longer made again at full length), while the reference run alone took 28.44, 28.53 and 27.75 s over the same two hours. The ratio of the first was 272, that of the second 298, so one CI run gives the ratio within about 7 %. The run margin was then cut from 0.2 to 0.1 periods, since guesses scaled from a like run err 0.3 to 1 % long and a first guess takes the slowest corner's period, which saves about 3 % of every whole-circuit run. The CI run of 0ff4985, with every change above, took 7,758 s of CPU, 274 reference runs against the reference taken just before it (28.34 s) and 282 against the one just after (27.54 s). Two further CI runs of the same simulations, of 6009b74 and a4b2dd7, gave 274 and 317 (7,785 s over 28.44 s, 8,432 s over 26.60 s), so the ratio is not held under 280 and the item stays open (ci-budget). What is left lies, by the single-bench CPU times in the README, in the trim bench's ten mismatch samples (150 runs, about 45 % of CI), the start-up bench's eleven runs of 150 to 400 µs from a supply ramp in 50 ns steps (about 12 %), the core's pseudo-transient settle of about 3.5 s before each whole-circuit run (about 12 %), and the third whole period that most runs still need. With VL at 0.6 VH and the other changes of the Saturation section, which keep the period and the number of runs, the CI run of fa2fbe2 took 7,655 s of CPU, 278 and 267 reference runs against the references just before and after it (27.54 and 28.63 s), and the CI run of 2609492 before it 7,512 s, 275 and 273.
 
 Crossing runs
 -------------
@@ -258,6 +261,8 @@ The short benches of the core, the comparators and the start-up were run once at
 
 An earlier pass of the same runs, with a 300 fF capacitor on unready, gave one early edge at ff, 105 °C, 1.62 V: the first edge came 0.1 µs before VH reached 0.5 V (0.4975 V). The 500 fF capacitor delays the release enough that the first edge there comes at VH = 0.526 V.
 
+The crossing runs were made again on the circuit with VL at 0.6 VH, the 10/20 µm sink legs and the 0.45-leg release copy (tools/crossings.py on the extracted core of a signoff sim run of 2609492, outside CI). Every run met its row. VL came to 0.357 to 0.361 V, the comparator delay to 94.6 ns (ff, 105 °C, 1.62 V) to 210.3 ns (ss, -25 °C, 3.6 V), and no start-up gave an edge before VH reached 0.5 V. The first edge came at VH = 0.509 V at ss, 105 °C, 3.6 V (0.6 µs after VH reached 0.5 V), 0.520 V at ff, 105 °C, 1.62 V and 0.525 V at ff with wcs passives, and at 0.595 to 0.606 V at the cold crossings, read from each run's startup.txt.
+
 Oscillator and comparators
 --------------------------
 
@@ -295,37 +300,115 @@ Oscillator and comparators
    * - The dummy cascode xm20 kept only 6.5 mV of saturation margin at slow_cold, 1.08 V VDDD, after the dummy leg was moved from VDD to VDDD for the power stretch
      - The dummy load was a PMOS diode, which set the dummy node a threshold under VDDD, about 0.4 V when slow and cold.
      - The dummy PMOS has its gate on VSS, so the node sits a few tens of mV under VDDD and xm20 keeps 790 mV (headroom bench at slow_cold, extracted core, outside CI).
+   * - Discharge cascode xosc.xm19 out of saturation at the end of each discharge at fast_hot (-60 to -70 mV), and still -32 mV with VL tapped at 0.571 VH
+     - The stack under vc needs about 0.30 V at 105 °C (cascode 0.131 V, 5/20 µm legs 0.173 V in moderate inversion), while vc fell to 10 mV under VL = 0.296 V.
+     - VL tapped at 0.6 VH by a new tap of the R3 string in the schematic and the layout script, 10/20 µm sink legs, the ncasc diode sized to share what is left between legs and cascode (Saturation below).
+   * - ncasc pulled down 17 mV for about 0.1 µs at every handover, which took the sink legs 6 mV under their steady margin
+     - The sources of the 24/1 µm cascodes jump by about 0.1 V at each handover and couple through their gates into ncasc, which only the 0.1 µA diode holds.
+     - 0.2 pF from ncasc to VSS.
+   * - Comparator mirror outputs at the edge of saturation where the comparators decide (9 to 13 mV at slow_cold, 0.2 to 3.3 mV at fast_hot)
+     - Before the deciding crossing the stage node rests low with xm6 at the edge of triode, and the 1.5/4 µm mirror's vdsat is 0.19 V at 105 °C.
+     - 1/4 µm mirrors, which lift the stage's resting level (12.3 mV at fast_hot, 57.4 mV at slow_cold) and shorten the delay (Saturation below).
+   * - In the CI run of 2609492 freq_spread had no value, because mismatch sample 1 of the osc bench failed
+     - Its low comparator tripped about 8.4 mV before the ramp reached VL, more than the 7.7 mV by which the ramp overshoots VL at tt with the 5.9 pF capacitor, so the ramp turned 0.74 mV above VL and the threshold timing found no crossing. The period itself was settled (106.36 kHz).
+     - The osc bench prints the frequency and duty cycle of such a run and no delay figures, with the reason in its log, so freq_spread takes the sample and a row that needs the delays at a corner has no value (pytest cases on a generated waveform whose ramp turns 1 mV above VL).
 
 Saturation
 ----------
 
-The saturation rows judge every held MOS while it carries at least 90 % of its largest current, and the comparator stages at each crossing of their inputs. Three rows are unmet and listed in signoff/pending. The attempts below were signoff sim runs of the headroom bench outside CI, on the extracted core, each changing the circuit of commit 4e6ee30; none was kept.
+The headroom bench (azotick/headroom.py) prints three figures, and its log lists every held MOS under the figure that judges it, with the rows that hold that figure, the margin and the instant.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 45 45
+   :widths: 22 26 52
 
-   * - Attempt
+   * - Figure
+     - Rows
+     - Devices and where they are judged
+   * - sat_margin_mv
+     - saturation (locked, slow_cold, 1.62 V), saturation_slow_cold_3v6, saturation_fast_hot
+     - The amplifier transistors. Each error amplifier's pair, tail, mirror load and second stage in every sample of the whole half periods of the ramp. Each comparator's pair, tail and mirror at the crossing it decides: vc falling through VL for the low comparator, vc rising through VH for the high one, found as the input on the mirror diode's side passing above the other input.
+   * - source_margin_mv
+     - saturation_sources (slow_cold and fast_hot, 1.62 and 3.6 V)
+     - Every other held current source, sink, mirror, cascode and diode of the core and the oscillator, from one turning point of vc to the next (a maximum above VH to the following minimum below VL, and back), the overshoot past each threshold included. A device is judged in the half periods in which it carries, halfway through, at least 90 % of its largest such current, so a steered cascode is judged in its own half periods, and there in each sample in which it carries at least 90 % of that current, so it is not judged while its switch turns it off.
+   * - recovery_margin_mv
+     - saturation_recovery (slow_cold and fast_hot, 1.62 and 3.6 V)
+     - Each comparator's pair, tail and mirror at its other crossing, while it recovers from overdrive. The set-dominant latch has changed state by then, so this crossing does not time the period.
+
+The bench refuses a run in which the two comparators do not share the ramp, in which the ramp does not turn alternately above VH and below VL, or in which a comparator's stage node does not stand higher after its deciding crossings than after its recovery crossings. Until this change the saturation rows judged every held MOS while it carried at least 90 % of its largest current and the comparator stages at each crossing of their inputs; the same 89 MOS are judged now (fast_hot, 3.6 V, with 9 start-up devices idle in both), each in one of the three figures.
+
+The discharge stack at fast_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With VL tapped at the middle of the R3 string (0.296 V at fast_hot) the stack under vc needed 0.30 V at 105 °C, the cascode xm19 0.131 V and the 5/20 µm sink legs 0.173 V, while vc fell to 0.286 V, so xm19 sat at -60 to -70 mV at the end of each discharge at any bias of ncasc. The change below moves VL to 0.6 VH and widens the sink legs. Each step was a signoff sim of the headroom bench at slow_cold and fast_hot, 1.62 and 3.6 V, and of the osc bench at the three corners, outside CI, on the extracted core; the figures are at fast_hot, 3.6 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 46 48
+
+   * - Step
      - Change
      - Result
    * - 1
-     - Comparator pair 6/3 µm instead of 8/1.5 µm, which raises the tail by 55 mV at slow_cold in a DC block run
-     - xlow.xm4 at -3.1 mV at slow_cold, 1.62 V, against -2.1 mV
+     - VL tapped 8 units up a string of 14 (0.571 VH, 0.339 V at fast_hot), capacitor 5.5 pF to hold the period
+     - xm19 -32.0 mV at the end of the discharge (vc 0.329 V), the legs +50 mV there, so 24 mV of slack in the stack; delay share 6.33 % at tt
    * - 2
-     - Comparator mirror 4/4 µm instead of 1.5/4 µm
-     - xlow.xm4 at -3.6 mV, and the mirror outputs fall from 31 and 33 mV to 9 and 10 mV
+     - Step 1 with the ncasc diode 0.5/20, 0.75/20 and 1.2/20 µm instead of 0.3/20 µm, which lowers ncasc
+     - xm19 +6.4 mV with the legs at -6.5 mV (0.5 µm), the legs -45 and -87 mV (0.75 and 1.2 µm). The legs' worst instant is 15 to 25 ns after each minimum of vc: at the handover the sources of the 24/1 µm cascodes jump by about 0.1 V and pull ncasc down 17 mV, and its 0.1 µA diode takes about 0.1 µs to bring it back
    * - 3
-     - Sink legs and their replica 40/20 µm instead of 5/20 µm, the pcasc and release copies scaled with them, and the ncasc diode 0.3/10.5 µm instead of 0.3/20 µm
-     - At fast_hot the sink legs at -3.5 mV (3.6 V) and -15.1 mV (1.62 V) and the replica at -13.7 and -16.6 mV. xm19 was not judged in that run, which had the bench defect above.
+     - VL tapped 9 units up a string of 15 (0.6 VH, 0.356 V at fast_hot), capacitor 5.9 pF, sink legs and replica 10/20 µm (release and pcasc copies scaled with them), ncasc diode 0.43/20 µm and 0.2 pF from ncasc to VSS
+     - xm19 +21.3 mV, legs +35.1 mV; slow_cold legs +46.3 mV; delay share 6.26 to 6.48 %
+   * - 4
+     - Step 3 with the ncasc diode 0.46/20 µm (kept)
+     - Sources +26.6 mV at fast_hot, on the legs' replica xm8 just after a handover, and +40.3 mV on the legs at slow_cold
 
-xlow.xm4. The worst instant is not the crossing that ends the discharge but the next one, when vc climbs back through VL. While vc dips below VL for the loop delay (about 10 mV), the pair tips fully and the stage node rides up to the edge of xm4's triode region (0.999 V under a tail of 1.046 V at slow_cold, 1.62 V), and it is still at 0.96 V when vc returns. Neither attempt 1 nor 2 moves this, because the stage rises to xm4's triode edge wherever the tail sits. A clamp would have to hold the stage between the gain stage's trip point, near the stage's balanced level, and the tail less vdss; at fast_hot that window is 0.58 to 0.67 V for the low comparator (DC block runs), too narrow for a clamp set by a threshold voltage.
+With the comparator mirrors, the release copy and the reference retune below, the CI run of fa2fbe2 gave saturation_sources 40.0 and 40.3 mV at slow_cold and 26.1 and 26.6 mV at fast_hot (1.62 and 3.6 V), the locked saturation row 57.2 mV, saturation_slow_cold_3v6 57.8 mV and saturation_fast_hot 12.0 and 12.4 mV. At fast_hot, 3.6 V, xm19 keeps 29.6 mV and the sink legs 28.2 mV at the end of a discharge, and the legs' replica xm8 26.6 mV 12 ns into a charge, while ncasc recovers from the handover.
 
-xm19 at fast_hot. At the end of the discharge vc reaches 0.286 V, 10 mV under VL. The cascode's vdss is 0.131 V and the 5/20 µm sink legs' 0.169 V at 105 °C, so the stack needs 0.30 V. 40/20 µm legs bring theirs to 0.135 V, near the weak-inversion floor of about 4 Ut, and the stack still needs 0.27 V besides the switch. In a DC block run of the stack alone at ff, 105 °C, with 0.126 µA a leg and vc at 0.28 V, the best ncasc gave +3.7 mV on the cascode and +9.9 mV on the legs; attempt 3 on the whole circuit, whose currents at fast_hot are higher, left the legs negative. A cascoded sink needs a higher VL, which the drawn core sets, or a sink without its cascode.
+The cost is a smaller window: VH - VL is 0.4 VH rather than 0.5 VH, so the capacitor grew from 4.7 to 5.9 pF (62.6 µm square) to keep the period near 10 µs, and a comparator offset is a 25 % larger share of the window. VH is unchanged, so with its overshoot vc peaks at 0.610 V at slow_cold, under the 0.65 V of the specification, and at fast_hot vc falls to 0.349 V, 8 mV under VL (headroom bench waveforms, signoff sim at both corners outside CI, extracted core).
+
+Comparator mirror at the deciding crossing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before its deciding crossing a comparator's stage node rests low, with the mirror output xm6 at the edge of triode, and it rises only as the crossing comes. At the crossing the mirror outputs kept 9 to 13 mV at slow_cold, 1.62 V (CI run of 0ff4985, read from its waveforms) and 0.2 to 3.3 mV at fast_hot after step 1. A narrower mirror lifts the stage's resting level, a wider one lowers it. On step 4, deciding-crossing margin of the mirror outputs at fast_hot and slow_cold (1.62 V), and the delay share at tt:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Mirror
+     - fast_hot
+     - slow_cold
+     - delay share
+   * - 3/4 µm (on step 3)
+     - -9.9 mV
+     - 25.6 mV
+     - 7.12 to 7.68 %
+   * - 1.5/6 µm
+     - -23.1 mV
+     - 5.7 mV
+     - 6.57 to 6.81 %
+   * - 1.5/4 µm (before)
+     - 2.9 mV
+     - 44.8 mV
+     - 6.26 to 6.48 %
+   * - 1/4 µm (kept)
+     - 12.3 mV
+     - 57.4 mV
+     - 5.80 to 6.00 %
+
+The 1/4 µm mirror keeps its length, so its share of the comparator offset, near 1/L in strong inversion, does not grow.
+
+Recovery crossing
+~~~~~~~~~~~~~~~~~
+
+row saturation_recovery is missed at fast_hot, -12.5 mV on the low comparator's pair device xlow.xm4 as vc climbs back through VL, and met at slow_cold (+4.0 mV). While vc dips below VL for the loop delay, the pair tips fully and the stage node rides up to the edge of xm4's triode region, and it is still there when vc returns. Four attempts moved it but none made it pass: a 6/3 µm pair (-3.1 mV at slow_cold against -2.1 mV, on the circuit of 4e6ee30), a 4/4 µm mirror (-3.6 mV, same circuit), and mirrors of 3/4 µm (on step 3) and 1.5/6 µm (on step 4), -9.6 and -16.2 mV at fast_hot, against -10.4 mV with the former 1.5/4 µm mirror and -12.5 mV with the 1/4 µm one kept. The stage rises to xm4's triode edge wherever the tail sits, because that edge is what bounds its swing. A clamp would have to hold the stage between the gain stage's trip point, near the stage's balanced level, and the tail less vdss, a window of about 0.1 V at fast_hot (0.58 to 0.67 V for the low comparator in DC block runs on the circuit of 4e6ee30), too narrow for a clamp set by a threshold voltage. The row stays printed and listed in signoff/pending.
 
 Comparator delay and the trim error
 -----------------------------------
 
-The osc bench prints the delay at each corner's own supply and temperature: 208 ns at slow_cold (-25 °C), 149 ns at tt (27 °C) and 98 ns at fast_hot (105 °C), where 4·t_d is 5.8 %, 6.0 % and 6.0 % of the period (row comparator_delay_share, CI run named in the README). A share that stays fixed is a scale factor, which the two-point trim removes; only its change with temperature within one corner leaves an error. With the first-order law of a weak-inversion pair on a ramp whose slope follows the PTAT current, t_d falls as T^-1/2 while the period falls as 1/T, so the share grows as T^1/2. From 5.8 % at -25 °C it grows to 7.1 % at 105 °C, and after the trim at 0 and 100 °C it leaves a bow of 0.28 °C, largest at -25 °C (a calculation, not a run). The trimmed error at slow_cold is 0.21 °C, less than that bow, since the reference's -47 ppm/K was chosen at tt to flatten the whole bow of the period, the delay's share included.
+The osc bench prints the delay at each corner's own supply and temperature: 211 ns at slow_cold (-25 °C), 149 ns at tt (27 °C) and 93 ns at fast_hot (105 °C), where 4·t_d is 5.85 %, 6.00 % and 5.79 % of the period (signoff sim of the osc bench at the three corners outside CI, extracted core; row comparator_delay_share in the CI run named in the README). Before VL moved to 0.6 VH and the comparator mirrors narrowed to 1/4 µm the shares were 5.77, 6.00 and 6.00 %. A share that stays fixed is a scale factor, which the two-point trim removes; only its change with temperature within one corner leaves an error. With the first-order law of a weak-inversion pair on a ramp whose slope follows the PTAT current, t_d falls as T^-1/2 while the period falls as 1/T, so the share grows as T^1/2, which after the trim at 0 and 100 °C leaves a bow of about 0.28 °C, largest at -25 °C (a calculation, not a run). The reference's coefficient is chosen on the whole circuit to flatten the whole bow of the period, the delay's share included.
+
+The change of the discharge stack and the mirrors moved the trimmed bow. With the reference as it was (R2 and R3 of 5840 µm, -45 ppm/K fitted at tt) the worst trimmed error came to 0.147, 0.131 and 0.267 °C at tt, slow_cold and fast_hot, against 0.092, 0.211 and 0.131 °C before. A change of the coefficient adds a term proportional to T·(T - 100 °C) to every residual after the trim. Two runs with R2 and R3 shortened by 90 and 140 µm gave that term at 2.39e-5 and 3.67e-5 per K² at all three corners alike, the wrong way (0.198, 0.089 and 0.326 °C at 90 µm). From those slopes the worst of the three corners is least with R2 and R3 95 µm longer, and at 5935 µm the trim benches gave 0.098, 0.206 and 0.208 °C, with VH - VL fitted at -21.4 ppm/K at tt (signoff sim of the trim bench at the three corners and of the model bench at tt outside CI, extracted core). The R3 string's unit went from 226.27 to 228.46 µm with it, which holds VH at 0.5986 V at tt. What is left is a cubic part of the bow that differs between slow_cold and fast_hot, which no single coefficient removes.
 
 Core
 ----
@@ -389,7 +472,7 @@ The model runs about 0.8 % faster than the transistors at every temperature (tt:
 
 The supply terms come from block runs at 27 °C at 1.62 and 3.6 V (ΔV -90 ppm/V, S -168 ppm/V, t_d -1376 ppm/V at tt), which together raise the model's frequency by 9 to 42 ppm from 1.8 to 3.6 V, while the transistors' falls by up to 263 ppm (supply bench). The block runs miss part of the circuit's supply dependence, and where it lies was not found. Since the dummy leg of the sink draws from VDDD, the transistors' frequency rises by 118 to 304 ppm over the same range (CI run of bc00a76), so the model now errs in size rather than sign; the sweeps were not made again. The error is under 0.1 °C of reading, so the datasheet takes supply figures from the transistors.
 
-The row model_dv_tc holds the fitted coefficient of VH - VL at tt between -145 and 55 ppm/K. The first circuit's trimmed bow moved by about 0.0026 °C per ppm/K of the reference (0.96 °C at -390 ppm/K, 0.09 °C at -47 ppm/K), so the window keeps that part of the error within about 0.26 °C of its tuned value. The planted fault tests/faults/short_ctat_resistors.patch shortens R2 and R3 from 5840 to 4840 µm in the schematic and the layout script, which moves the coefficient to about -320 ppm/K (core runs on the schematic at -25, 27 and 105 °C, outside CI: ΔV 340.2, 334.9 and 326.1 mV) while VH stays in its window (0.65 to 0.68 V). In the fault run of `signoff run --release` on 109ed39 the model bench fitted -320.4 ppm/K, so model_dv_tc failed and the fault was caught. The same run's transistors at tt gave a trimmed error of 0.75 °C at -25 °C and -0.69 °C at 60 °C, inside the 2 °C of trim_error, so no transistor row would have caught the slip, and the model still agreed with them within 0.024 °C.
+The row model_dv_tc holds the fitted coefficient of VH - VL at tt between -145 and 55 ppm/K, about -21 ppm/K since VL moved to 0.6 VH (-45 ppm/K before). The first circuit's trimmed bow moved by about 0.0026 °C per ppm/K of the reference (0.96 °C at -390 ppm/K, 0.09 °C at -47 ppm/K), so the window keeps that part of the error within about 0.32 °C of its tuned value. The planted fault tests/faults/short_ctat_resistors.patch shortens R2 and R3 by 1000 µm in the schematic and the layout script (now from 5935 to 4935 µm). In the fault run of the CI run of fa2fbe2 the model bench fitted -292.7 ppm/K with ΔV at 267.3 mV at 27 °C (VH near 0.668 V, inside its window), so model_dv_tc failed and the fault was caught. The same run's transistors at tt gave a trimmed error of 0.742 °C at -25 °C and -0.701 °C at 60 °C, inside the 2 °C of trim_error, so no transistor row would have caught the slip, and the model agreed with them within 0.048 °C. On 109ed39, with the lengths at 5840 and 4840 µm, the same fault gave -320.4 ppm/K.
 
 Period jitter
 -------------

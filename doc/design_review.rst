@@ -20,24 +20,24 @@ Serious findings
      - Row function at fast_hot (3.6 V), row supply_sensitivity at 3.6 V, row comparator_delay at 1.62 and 3.6 V.
    * - S2
      - On a 0.15 to 0.2 µA tail the comparator delay is 0.25 to 0.38 µs and enters the period four times (9 to 15 % of it). With a trip point that follows VDD this alone gives 1.2 to 8 °C/V, and with PTAT tails the delay scales near T^-1/2.
-     - 0.5 µA tails, trip point set on VDDD, 4 t_d at most 7 % of the period, C of about 4.7 pF, the delay counted in the trim budget.
-     - Rows supply_sensitivity and comparator_delay. The model bench fits the mean comparator delay as a cubic in temperature at each corner it runs (148.97 ns at 27 °C, -2081 ppm/K at tt).
+     - 0.5 µA tails, trip point set on VDDD, 4 t_d at most 7 % of the period, C of about 4.7 pF (5.9 pF since VL moved to 0.6 VH, P2), the delay counted in the trim budget.
+     - Rows supply_sensitivity and comparator_delay. The model bench fits the mean comparator delay as a cubic in temperature at each corner it runs (148.77 ns at 27 °C, -2239 ppm/K at tt, make sweep on fa2fbe2).
    * - S3
      - A latch, switch drivers and a buffer on VDD = 3.6 V put 3.6 V on gates, above the 3.3 V that the hv MOS allow.
      - Everything that switches runs on VDDD (1.08 to 1.32 V).
-     - Row oxide of the project: the largest gate-source, gate-drain or gate-bulk voltage of any MOS at fast_hot in steady state, at most 3.3 V. It is missed at 3.36 V on a PTAT start-up device, and power-up reaches 3.53 V on the PTAT cascodes. Both are open.
+     - Rows oxide (steady state at 3.6 V), oxide_power_up (over the 10 µs ramp to 3.6 V) and oxide_vddd_off (VDD at 3.6 V with VDDD held at 0), each at slow_cold and fast_hot, at most 3.3 V, all met in the CI run named in the README (3.09, 3.22 and 3.08 V at fast_hot). The PTAT start-up device once at 3.36 V is gated from top1 (design notes, Core), and the 3.53 V of power-up on the PTAT cascodes was removed at its cause (D3).
    * - S4
      - Below about 0.25 µA both reference diodes are off, R2a and R2b carry all the current and the amplifier sees no input. An operating point can settle with VH near 0.33 V, which runs without offset do not show.
      - The reference start-up is held on until VH passes 0.5 V. Every deck refuses a run whose VH lies outside 0.5 to 0.7 V.
-     - Row startup at every corner, row trim_error_mismatch (10 seeds, each from its own power-up) with the VH window. The supply bench of fast_hot found the reference not starting at ff, 1.62 V, -25 °C, which is open. The planted start-up fault is not built yet.
+     - Row startup at every corner and row startup_crossing at ff, 1.62 V, -25 °C, the case where the supply bench once found the reference not starting; the VH window in every deck. The planted start-up fault (tests/faults/unity_kick_mirror.patch, a kick mirror of one unit) is caught by startup_crossing in the CI run named in the README.
    * - S5
      - The comparator pair's source sits at VH + 0.78 V = 1.40 V at slow_cold, leaving 0.22 V under 1.62 V, while a cascoded tail needs 0.4 V.
      - A single long-L PMOS tail.
-     - Row saturation at slow_cold over the amplifier, comparator input-stage, source and sink transistors.
+     - Row saturation at slow_cold, 1.62 V, over the amplifier transistors, each comparator's pair, tail and mirror at the crossing it decides, and row saturation_sources over the sources and sinks at slow_cold and fast_hot (CI run named in the README: the comparator tails keep 143 and 384 mV where the comparators decide, and the row's worst is 57.2 mV on the high comparator's mirror output).
    * - S6
      - About 280 transient runs of 2.5 periods at 30 s a period take 370 CPU-minutes against the 30-minute aim.
      - In the plan, transients start from an operating point with .ic on the capacitor and the latch (without uic). In the circuit that operating point does not converge, so each whole-circuit run starts from a 10 µs supply ramp and measures after 110 µs (about 15 periods at tt). One period costs at most 15 s of one core, and the measured cost is written in the README.
-     - CI duration and the CPU time of one period, both recorded in the README. The operating-point start is on the pending list.
+     - Every whole-circuit run starts from the core's operating point (C5), and CI's CPU time is budgeted against the reference run (P1); the README gives both for the CI run it names.
 
 Minor findings
 --------------
@@ -56,8 +56,8 @@ Minor findings
      - pytest case test_period_linear_trim_would_be_wrong.
    * - M2
      - The reference resistors of the plan gave VH = 0.589 V at -240 ppm/K rather than 0.60 V at -500 ppm/K. The flat point is near -270 ppm/K for rppd alone and near -400 ppm/K with the comparator delay.
-     - R2 and R1 recomputed with the kit's Vbe, tuning started near -400 ppm/K. On the whole circuit the residual at -390 ppm/K was 0.96 °C, and the flat point came out near -50 ppm/K, so R2 was lengthened to give -47 ppm/K (0.08 °C at tt).
-     - Row trim_error at every corner. The model bench fits VH - VL from the core's operating point at nine temperatures, and row model_dv_tc holds its coefficient at tt (-45.2 ppm/K), with a planted fault that moves it.
+     - R2 and R1 recomputed with the kit's Vbe, tuning started near -400 ppm/K. On the whole circuit the residual at -390 ppm/K was 0.96 °C, and the flat point came out near -50 ppm/K, so R2 was lengthened to give -47 ppm/K (0.08 °C at tt). With VL at 0.6 VH it was retuned to -21 ppm/K, which evens the worst errors of slow_cold and fast_hot (P2).
+     - Row trim_error at every corner. The model bench fits VH - VL from the core's operating point at nine temperatures, and row model_dv_tc holds its coefficient at tt (-21.35 ppm/K in the CI run named in the README), with a planted fault that moves it (-292.7 ppm/K in that run's fault check).
    * - M3
      - The oscillator current was undercounted (0.65 to 0.75 µA, not 0.30 µA), and the comparator tails raise the total.
      - Power budget restated at 7.7 µW.
@@ -161,7 +161,7 @@ The changed plan was worked through on the schematic before it was built, with t
      - A 500 fF capacitor from VDDD to unready, a 0.3/100 µm pull-up with its gate on VSS.
      - Rows startup_quiet at every corner and vddd_sequence_quiet at tt, slow_cold and fast_hot with VDDD 10 µs early, 10 µs late and 100 µs late.
    * - D5
-     - The release no longer follows the threshold of xm28 alone. Once xm28 conducts, a 60 nA copy of the sink reference discharges unready over a few microseconds, so VH is inside its window before the first edge. The first edge came at VH of 0.526 to 0.597 V in the runs outside CI listed in the design notes.
+     - The release no longer follows the threshold of xm28 alone. Once xm28 conducts, a copy of the sink reference (60 nA, 45 nA since the sink legs widened for P2) discharges unready over a few microseconds, so VH is inside its window before the first edge. The first edge came at VH of 0.526 to 0.597 V in the runs outside CI listed in the design notes.
      - Rows startup_quiet and vddd_sequence_quiet, which count OUT edges before VH first reaches 0.5 V.
    * - D6
      - While unready is high, set is pulled low and Q is held low, so the capacitor sits discharged and OUT low.
@@ -201,7 +201,7 @@ The landed first circuit was read device by device and run outside CI on the sch
      - The loop and headroom benches reached inside the core by instance name, which a flat extracted core does not have.
      - serious
      - azotick.netlist walks the whole deck's hierarchy, azotick.loop breaks each loop by nets, and the headroom and oxide benches find their devices by terminal nets at run time. The generated headroom deck is retired.
-     - Rows pm_ptat, pm_ref, saturation, saturation_fast_hot, oxide, oxide_power_up and oxide_vddd_off, all on the extracted core.
+     - Rows pm_ptat, pm_ref, saturation, saturation_slow_cold_3v6, saturation_fast_hot, saturation_sources, saturation_recovery, oxide, oxide_power_up and oxide_vddd_off, all on the extracted core.
    * - C4
      - The supply figure depended on an unsettled point, and only the end points were run.
      - serious
@@ -226,7 +226,7 @@ The landed first circuit was read device by device and run outside CI on the sch
      - The saturation list left out the core's mirrors and bias bank and was judged at slow_cold only. The comparator delay was judged at tt only (208 ns at slow_cold). freq_spread was 4.19 % from 30 samples. The PTAT start-up stack draws 0.23 µA at 3.6 V, 105 °C. The library listed ptat and vref beside their child ota.
      - minor
      - Saturation covers every current source, mirror and cascode of the core and the oscillator; a rule of the bench that still left out the discharge cascodes and a reference cascode was mended (design notes). The comparator delay is printed at every corner. The library lists the drawn core, comparator, srlatch and outbuf. The spread is taken up in C10. The start-up stack's current is left as it is, because the power row is judged at 1.8 V and 27 °C, where the whole sensor meets the 8 µW stretch row (C9).
-     - Rows saturation, saturation_slow_cold_3v6 and saturation_fast_hot, which are unmet and pending with three recorded attempts (design notes, Saturation); rows comparator_delay_share and freq_spread.
+     - Rows saturation, saturation_slow_cold_3v6, saturation_fast_hot and saturation_sources, met since the discharge stack changed (P2), and saturation_recovery, unmet at fast_hot and pending with its attempts (design notes, Saturation); rows comparator_delay_share and freq_spread.
    * - C9
      - The dummy leg of the sink moved from VDD to VDDD to meet the 8 µW stretch row. Cases worked through: VDDD at 1.08 V, slow and cold, where a diode-connected dummy load sat about 0.4 V above ground and left the dummy cascode xm20 6.5 mV of saturation margin; VDDD absent with VDD at 3.6 V; the 0.6 µA pulses on VDDD.
      - minor
@@ -276,3 +276,10 @@ The changed plan (the trim grid, where saturation is judged, the CI budget, the 
      - serious
      - CI is budgeted against the osc run at tt of 7f8134f, rerun alone on the same machine the same day, at most 280 such runs (``make reference``). The layout's shorted dummies are left out of whole-circuit runs, the held operating point goes straight to gmin stepping, runs start halfway down a discharge with the sink's dummy node set, two whole periods are enough near 27 °C, and the supply bench keeps only the range's ends and the corner's own supply at the temperature ends (design notes, Simulation cost).
      - CI's ratio to the reference run in the README, from the CI run named there.
+   * - P2
+     - Judging sources only up to the deciding crossing misses the overshoot, whose sink current sets the delay terms. At fast_hot the stack under vc needs 0.300 V (cascode 0.131 V, legs 0.169 V) against VL = 0.296 V and vc down to 0.286 V, so xosc.xm19 sits at -60 to -70 mV at any ncasc. Raising VH instead would take it over 0.65 V with its overshoot.
+     - serious
+     - The headroom bench judges the sources, sinks, mirrors and cascodes from one turning point of vc to the next (row saturation_sources), the amplifier transistors with each comparator at the crossing it decides (the locked row and its project rows at the other corners), and prints each comparator at its recovery crossing (row saturation_recovery). VL is tapped at 0.6 VH by a new tap of the R3 string, 9 of 15 equal units, in the schematic and the layout script; the capacitor grew to 5.9 pF to hold the period, the sink legs to 10/20 µm, and the ncasc diode to 0.46/20 µm with 0.2 pF on ncasc. The comparator mirrors are 1/4 µm, which gives the mirror outputs margin where the comparators decide (design notes, Saturation).
+     - Rows saturation_sources and saturation_fast_hot at fast_hot, 1.62 and 3.6 V (26.1 and 26.6 mV on the sources, 12.0 and 12.4 mV on the amplifiers in the CI run named in the README), and saturation_recovery, which is missed at fast_hot and pending.
+
+The reviewer also held that moving the comparators' judging instant changes the locked saturation row without a circuit change. It stands as planned, since a fully tipped five-transistor stage, which the specification prescribes, must leave one device out of saturation to bound its swing; the recovery crossing keeps its own printed row, and the circuit did change (P2).
