@@ -53,7 +53,7 @@ xm21 dummy VSS VDDD VDDD sg13_hv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u 
 
 * sink cascode bias
 * wide cascodes and a long diode leave about 0.2 v on the sink legs; the diode's width shares the
-* headroom under vl between the legs and the cascode at fast_hot, 26 to 32 mV each
+* headroom under vl between the legs and the cascode at fast_hot, 26 to 30 mv each
 xm22 ncasc ICHG VDD VDD sg13_hv_pmos w=0.5u l=8u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xm23 ncasc ncasc VSS VSS sg13_hv_nmos w=0.46u l=20u ng=1 as=0.1334p ad=0.1334p ps=1.5u pd=1.5u
 * 0.2 pF holds ncasc while the cascode sources swing at each handover, which pulled it down 17 mV for 0.1 us
