@@ -369,7 +369,7 @@ The cost is a smaller window: VH - VL is 0.4 VH rather than 0.5 VH, so the capac
 Comparator mirror at the deciding crossing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Before its deciding crossing a comparator's stage node rests low, with the mirror output xm6 at the edge of triode, and it rises only as the crossing comes. At the crossing the mirror outputs kept 9 to 13 mV at slow_cold, 1.62 V (CI run of 0ff4985, read from its waveforms) and 0.2 to 3.3 mV at fast_hot after step 1. A narrower mirror lifts the stage's resting level, a wider one lowers it. On step 4, deciding-crossing margin of the mirror outputs at fast_hot and slow_cold (1.62 V), and the delay share at tt:
+Before its deciding crossing a comparator's stage node rests low, with the mirror output xm6 at the edge of triode, and it rises only as the crossing comes. At the crossing the mirror outputs kept 9 to 13 mV at slow_cold, 1.62 V (read in a review from the waveforms of the CI run of 0ff4985, which are not kept) and 0.2 to 3.3 mV at fast_hot after step 1. A narrower mirror lifts the stage's resting level, a wider one lowers it. On step 4, deciding-crossing margin of the mirror outputs at fast_hot and slow_cold (1.62 V), and the delay share at tt:
 
 .. list-table::
    :header-rows: 1
