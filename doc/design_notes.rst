@@ -97,7 +97,7 @@ Whole circuit
      - While unready is high the hold masks set and holds Q low, so the capacitor stays discharged and OUT low. A 500 fF capacitor from VDDD makes unready follow a VDDD ramp, the pull-up is a 0.3/100 µm PMOS with its gate on VSS, and a 60 nA copy of the sink reference behind xm28 lets unready fall over a few microseconds once VH passes about 0.4 V. In whole-circuit runs from a ramp on the extracted core (outside CI) the first edge of OUT came at VH = 0.572 V (tt, VDDD 10 µs late), 0.526 V (fast_hot), and 0.597 V (slow_cold, VDDD 10 µs early and late), with no edge before VH passed 0.5 V. The rows startup_quiet and vddd_sequence_quiet hold it in CI.
    * - After the discharge stack change, one edge of OUT before VH reached 0.5 V at fast_hot (startup_quiet), the first edge at VH = 0.490 V, and the same with VDDD 10 µs early or late
      - The release by the 60 nA copy came about 0.15 µs earlier against VH than on the circuit before, whose first edge at fast_hot came at VH = 0.52 V, about 0.5 µs after VH reached 0.5 V. What moved it was not isolated: without the new 0.2 pF on ncasc the early edge stayed. A 680 fF capacitor on unready gave its first edge at VH = 0.516 V.
-     - The release copy xm34 takes 0.45 of a sink leg instead of 0.6 (4.5/20 µm against the 10/20 µm legs, 45 nA at tt): the first edge comes at VH = 0.527 V at fast_hot and 0.602 V at slow_cold (signoff sim of the start-up bench at both corners outside CI, extracted core).
+     - The release copy xm34 takes 0.45 of a sink leg instead of 0.6 (4.5/20 µm against the 10/20 µm legs, 45 nA at tt): the first edge comes at VH = 0.527 V at fast_hot and 0.602 V at slow_cold (signoff sim of the start-up bench at both corners outside CI, extracted core). The release stays a race between the rise of VH and the discharge of unready, with 0.6 µs to spare at ss, 105 °C, 3.6 V (Crossing runs). A release on a level referred to the reference, as D5 of the review proposed, would end the race and is not built.
    * - With VDDD off and VDD at 3.6 V, 36 gate-terminal pairs on 15 MOS exceeded 3.3 V at ff, 105 °C
      - The IDIS replica switch (xm9, gate on VDDD) opened, so IDIS rose to VDD, pcasc fell to 0.05 V and vc charged to VDD with both steering switches open.
      - A second switch xm31 with its gate on ncasc, in parallel with xm9, keeps the replica leg closed without VDDD, and a PMOS xm32 from vc to VSS with its gate on VDDD clamps vc while VDDD is off and stays off in operation. From power-up with VDDD at 0 (outside CI, 150 µs) vc settles at 0.53 V, pcasc at 2.49 V and IDIS at 0.53 V at ff, 105 °C, 3.6 V, and vc at 0.76 V at ss, -25 °C, 3.6 V. The row oxide_vddd_off judges every MOS in that state.
@@ -472,7 +472,7 @@ The model runs about 0.8 % faster than the transistors at every temperature (tt:
 
 The supply terms come from block runs at 27 °C at 1.62 and 3.6 V (ΔV -90 ppm/V, S -168 ppm/V, t_d -1376 ppm/V at tt), which together raise the model's frequency by 9 to 42 ppm from 1.8 to 3.6 V, while the transistors' falls by up to 263 ppm (supply bench). The block runs miss part of the circuit's supply dependence, and where it lies was not found. Since the dummy leg of the sink draws from VDDD, the transistors' frequency rises by 118 to 304 ppm over the same range (CI run of bc00a76), so the model now errs in size rather than sign; the sweeps were not made again. The error is under 0.1 °C of reading, so the datasheet takes supply figures from the transistors.
 
-The row model_dv_tc holds the fitted coefficient of VH - VL at tt between -145 and 55 ppm/K, about -21 ppm/K since VL moved to 0.6 VH (-45 ppm/K before). The first circuit's trimmed bow moved by about 0.0026 °C per ppm/K of the reference (0.96 °C at -390 ppm/K, 0.09 °C at -47 ppm/K), so the window keeps that part of the error within about 0.32 °C of its tuned value. The planted fault tests/faults/short_ctat_resistors.patch shortens R2 and R3 by 1000 µm in the schematic and the layout script (now from 5935 to 4935 µm). In the fault run of the CI run of fa2fbe2 the model bench fitted -292.7 ppm/K with ΔV at 267.3 mV at 27 °C (VH near 0.668 V, inside its window), so model_dv_tc failed and the fault was caught. The same run's transistors at tt gave a trimmed error of 0.742 °C at -25 °C and -0.701 °C at 60 °C, inside the 2 °C of trim_error, so no transistor row would have caught the slip, and the model agreed with them within 0.048 °C. On 109ed39, with the lengths at 5840 and 4840 µm, the same fault gave -320.4 ppm/K.
+The row model_dv_tc holds the fitted coefficient of VH - VL at tt between -145 and 55 ppm/K, about -21 ppm/K since VL moved to 0.6 VH (-45 ppm/K before). The first circuit's trimmed bow moved by about 0.0026 °C per ppm/K of the reference (0.96 °C at -390 ppm/K, 0.09 °C at -47 ppm/K), so the window keeps that part of the error within about 0.32 °C of its tuned value. The planted fault tests/faults/short_ctat_resistors.patch shortens R2 and R3 by 1000 µm in the schematic and the layout script (now from 5935 to 4935 µm). In the fault run of the CI run of fa2fbe2 the model bench fitted -292.7 ppm/K with ΔV at 267.3 mV at 27 °C (VH near 0.668 V, inside its window), so model_dv_tc failed and the fault was caught. The same run's transistors at tt gave a trimmed error of 0.742 °C at -25 °C and -0.701 °C at 60 °C, inside the 2 °C of trim_error, so no transistor row would have caught the slip, and the model agreed with them within 0.048 °C. On 109ed39, with the lengths at 5840 and 4840 µm, the same fault gave -320.4 ppm/K. A patch carries lines of the files around its change, and those of this one held the R3 string's lines of layout/core.py, so the new tap left it unable to apply (git apply --check, before the CI run of 2609492). It was made again from the changed files, and again when the string's unit count came to be read from its order.
 
 Period jitter
 -------------

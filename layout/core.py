@@ -367,7 +367,6 @@ dddddddd
 
 # the threshold string: 15 equal rppd units, VL tapped 9 units up from VSS, in a common-centroid order
 STRING_UNIT = 228.46
-STRING_UNITS = {"r5": 6, "r6": 9}
 STRING_ORDER = ["r6", "r5", "r6", "r6", "r5", "r6", "r5", "r6", "r5", "r6", "r5", "r6", "r6", "r5", "r6"]
 
 
@@ -398,8 +397,8 @@ def vref():
         "array": (VREF_ARRAY, {"a": "v.top1", "b": "v.diode8", "e": "v.emitter"}),
         "resistors": {"r1": (0.5, 741, "v.top8", "v.diode8"), "r2": (0.5, 5935, "v.top1", "v.emitter"),
                       "r3": (0.5, 5935, "v.top8", "v.emitter"), "r4": (0.5, 621, "v.emitter", "VSS"),
-                      "r5": (0.5, STRING_UNITS["r5"] * STRING_UNIT, "VH", "VL"),
-                      "r6": (0.5, STRING_UNITS["r6"] * STRING_UNIT, "VL", "VSS"), "r7": (0.5, 295, "VDD", "v.limit")},
+                      "r5": (0.5, STRING_ORDER.count("r5") * STRING_UNIT, "VH", "VL"),
+                      "r6": (0.5, STRING_ORDER.count("r6") * STRING_UNIT, "VL", "VSS"), "r7": (0.5, 295, "VDD", "v.limit")},
         "caps": [(36, "VH", "VSS"), (36, "VL", "VSS")],
     }
 
@@ -479,7 +478,6 @@ def core():
     count = split(resistors, y - 2.0)
     half = count["r2"] // 2
     matched = ["r2", "r3"] * half + ["r1"] * count["r1"] + ["r2", "r3"] * (count["r2"] - half)
-    count.update(STRING_UNITS)
     rest = (STRING_ORDER + ["r4"] * count["r4"] + ["r7"] * count["r7"] + ["re"] * count["re"]
             + ["rzp"] * count["rzp"] + ["rzv"] * count["rzv"] + ["rptat"] * count["rptat"])
     right = sheet.top.dbbox().right + 4.0
