@@ -166,6 +166,8 @@ CI's CPU time is budgeted against a reference run that never changes: the osc ru
 | CI, .ci/run on a clean clone of fa2fbe2 | 127.6 CPU-minutes (126.9 user, 0.7 system), 7,655 s, in 20.6 minutes (1,236 s) | the CI run under Results, from .ci/run's clock and `times` |
 | reference run, after the CI run | 28.63 s, the median of 30.79, 28.63 and 27.86 s | the same |
 | ratio | 278 against the reference before the run, 267 against the one after | CI's CPU time over the reference's |
+| CI, .ci/run on a clean clone of 47b4100, whose changes after fa2fbe2 leave the GDS and the simulated netlists as they were | 136.1 CPU-minutes (135.3 user, 0.8 system), 8,166 s, in 22.0 minutes (1,317 s); the same verdicts, and spec/values.csv equal to that of fa2fbe2 | the same |
+| reference runs around that CI run | 28.33 s before it (36.78, 27.87 and 28.33 s) and 28.70 s after it (28.09, 29.40 and 28.70 s); ratios 288 and 285 | the same |
 | CI, .ci/run on a clean clone of b14d232, whose changes after fa2fbe2 are in documents, model sweeps and pending only | 133.7 CPU-minutes (132.9 user, 0.8 system), 8,022 s, in 21.9 minutes (1,316 s); the same verdicts and figures | the same |
 | reference runs around that CI run | 31.61 s before it (31.61, 32.68 and 30.54 s) and 30.43 s after it (30.43, 33.49 and 28.65 s); ratios 254 and 264 | the same |
 | CI, .ci/run on a clean clone of 2609492, the same circuit, whose osc bench failed on one mismatch sample | 125.2 CPU-minutes (124.5 user, 0.7 system), 7,512 s, in 20.8 minutes (1,248 s) | the same |
@@ -179,7 +181,7 @@ CI's CPU time is budgeted against a reference run that never changes: the osc ru
 | CI, .ci/run on a clean clone of a4b2dd7, whose one code change after 0ff4985 simulates nothing differently | 140.5 CPU-minutes (139.8 user, 0.8 system), 8,432 s, in 22.5 minutes (1,348 s); the same verdicts and figures | the same |
 | reference run, after that CI run | 26.60 s, the median of 25.43, 26.60 and 32.94 s; ratio 317 | the same |
 
-The machine is this session's own: a KVM guest with 8 cores of an AMD EPYC (family 25) and 23 GiB. The CI run under Results sits under the limit of 280 (267 and 278), and the run after it of the same simulations at 254 and 264, but three CI runs of the circuit before, with the same simulations, gave 274 to 317, so one run does not show that the next will stay under it, and the item stays open in signoff/pending (ci-budget). Two earlier CI runs of nearly the same work, on bde3cd0 and 14838a3, gave 272 and 298 against references of 28.44 and 27.75 s, because the CPU time of eight processes at once moves by about 7 % with the load on the host, and single reruns of the reference run from 25.8 to 31.7 s. At a ratio of 280 a 2-core machine whose reference takes 47.5 s would need about 111 minutes. For commit 7f8134f, with seven trim temperatures, the ratio was 364 (288.2 CPU-minutes over 47.5 s on a slower machine), and the full grid added about a third to it.
+The machine is this session's own: a KVM guest with 8 cores of an AMD EPYC (family 25) and 23 GiB. The CI run under Results sits under the limit of 280 (267 and 278), and the run of b14d232 at 254 and 264, but the run of 47b4100, with the same simulations, came to 285 and 288, and three CI runs of the circuit before gave 274 to 317. One run does not show that the next will stay under the limit, so the item stays open in signoff/pending (ci-budget). Two earlier CI runs of nearly the same work, on bde3cd0 and 14838a3, gave 272 and 298 against references of 28.44 and 27.75 s, because the CPU time of eight processes at once moves by about 7 % with the load on the host, and single reruns of the reference run from 25.8 to 31.7 s. At a ratio of 280 a 2-core machine whose reference takes 47.5 s would need about 111 minutes. For commit 7f8134f, with seven trim temperatures, the ratio was 364 (288.2 CPU-minutes over 47.5 s on a slower machine), and the full grid added about a third to it.
 
 What brought the ratio down is in the design notes (Simulation cost): the layout's shorted dummies left out of whole-circuit runs, the held operating point started in gmin stepping, runs started halfway down a discharge with the sink's dummy node set, two whole periods after a like run at the same temperature that settled over two, a run margin of 0.1 periods, and a supply bench that keeps only the range's ends and the corner's own supply at -25 and 105 °C. Single benches at one corner, outside CI and with other runs on the machine, took these CPU times: trim 271 to 284 s at tt, 328 s at slow_cold and 317 s at fast_hot (15 runs each); supply 212 s at tt (11 runs); osc about 27 s a run; vddd 78 s and model 221 s at tt; start-up 470 s at tt for its five runs of 150 to 400 µs from a supply ramp; headroom 125 s at slow_cold (two runs). The trim bench at its ten mismatch samples is the largest part of CI.
 
