@@ -318,29 +318,6 @@ def threshold_timing(times, ramp, high, low, reset, set_, level):
                       delay_high=trip(reset, cycle.begin, "reset"), delay_low=trip(set_, cycle.low_down, "set"))
 
 
-# a ramp's slope is fitted over the middle half of the swing, clear of the comparators' kickback
-SLOPE_SWING = (0.25, 0.75)
-
-
-def ramp_slopes(times, ramp, high, low):
-    """Charge and discharge slopes (V/s, both positive) of the capacitor in the last whole cycle."""
-    cycle = last_cycle(times, ramp, high, low)
-
-    def slope(start, stop, name):
-        points = [(time, value) for time, value, top, bottom in zip(times, ramp, high, low)
-                  if start < time < stop and SLOPE_SWING[0] < (value - bottom) / (top - bottom) < SLOPE_SWING[1]]
-        if len(points) < 3:
-            raise WaveformError(f"the {name} ramp from {start * 1e6:.4f} to {stop * 1e6:.4f} us holds {len(points)} "
-                                f"samples in the middle of its swing, too few for a slope")
-        count = len(points)
-        mean_time = sum(time for time, _ in points) / count
-        mean_value = sum(value for _, value in points) / count
-        spread = sum((time - mean_time) ** 2 for time, _ in points)
-        return abs(sum((time - mean_time) * (value - mean_value) for time, value in points) / spread)
-
-    return slope(cycle.low_up, cycle.end, "charge"), slope(cycle.high_down, cycle.low_down, "discharge")
-
-
 def main(argv=None):
     import argparse
 

@@ -7,29 +7,40 @@ module azotick(VDD, VDDD, VSS, OUT);
     electrical VDD, VDDD, VSS, OUT;
     electrical phase;
 
-    // threshold difference VH - VL against temperature, from the core's operating point
+    // threshold difference VH - VL against temperature, its mean over a cycle of the running oscillator
     parameter real dv0 = 0.3 from (0:inf);
     parameter real dv1 = 0.0;
     parameter real dv2 = 0.0;
     parameter real dv3 = 0.0;
 
-    // mean ramp slope I_osc / C of the capacitor, charge and discharge together
+    // ramp slope I_osc / C of the capacitor, 2 dv over the time both ramps spend between VH and VL
     parameter real slope0 = 62e3 from (0:inf);
     parameter real slope1 = 0.0;
     parameter real slope2 = 0.0;
     parameter real slope3 = 0.0;
 
-    // comparator delay, the mean of both thresholds
-    parameter real delay0 = 150e-9 from [0:inf);
+    // loop delay: a quarter of what the capacitor cycle holds beyond its two ramps between VH and VL,
+    // the comparator, latch and switch at each threshold with the ramp's overshoot and return
+    parameter real delay0 = 170e-9 from [0:inf);
     parameter real delay1 = 0.0;
     parameter real delay2 = 0.0;
     parameter real delay3 = 0.0;
 
-    // relative change of each against VDD, about vdd0
+    // relative change of each against VDD, a quadratic about vdd0 whose coefficients move linearly
+    // with temperature: dv_vdd1 + dv_vdd1_t * (T - tnom) per volt, dv_vdd2 + dv_vdd2_t * (T - tnom) per volt squared
     parameter real vdd0 = 1.8 from (0:inf);
-    parameter real dv_vdd = 0.0;
-    parameter real slope_vdd = 0.0;
-    parameter real delay_vdd = 0.0;
+    parameter real dv_vdd1 = 0.0;
+    parameter real dv_vdd2 = 0.0;
+    parameter real dv_vdd1_t = 0.0;
+    parameter real dv_vdd2_t = 0.0;
+    parameter real slope_vdd1 = 0.0;
+    parameter real slope_vdd2 = 0.0;
+    parameter real slope_vdd1_t = 0.0;
+    parameter real slope_vdd2_t = 0.0;
+    parameter real delay_vdd1 = 0.0;
+    parameter real delay_vdd2 = 0.0;
+    parameter real delay_vdd1_t = 0.0;
+    parameter real delay_vdd2_t = 0.0;
 
     // temperature origin of the polynomials, and the edge sharpness of OUT
     parameter real tnom = 27.0;
@@ -45,11 +56,14 @@ module azotick(VDD, VDDD, VSS, OUT);
         x = $temperature - `P_CELSIUS0 - tnom;
         supply = V(VDD, VSS) - vdd0;
 
-        dv = (dv0 + x * (dv1 + x * (dv2 + x * dv3))) * (1.0 + dv_vdd * supply);
-        slope = (slope0 + x * (slope1 + x * (slope2 + x * slope3))) * (1.0 + slope_vdd * supply);
-        delay = (delay0 + x * (delay1 + x * (delay2 + x * delay3))) * (1.0 + delay_vdd * supply);
+        dv = (dv0 + x * (dv1 + x * (dv2 + x * dv3)))
+             * (1.0 + supply * ((dv_vdd1 + dv_vdd1_t * x) + supply * (dv_vdd2 + dv_vdd2_t * x)));
+        slope = (slope0 + x * (slope1 + x * (slope2 + x * slope3)))
+                * (1.0 + supply * ((slope_vdd1 + slope_vdd1_t * x) + supply * (slope_vdd2 + slope_vdd2_t * x)));
+        delay = (delay0 + x * (delay1 + x * (delay2 + x * delay3)))
+                * (1.0 + supply * ((delay_vdd1 + delay_vdd1_t * x) + supply * (delay_vdd2 + delay_vdd2_t * x)));
 
-        // two ramps across dv, and each threshold's delay overshoots and comes back
+        // two ramps across dv, and a loop delay at each of the four threshold passes
         frequency = 1.0 / (2.0 * dv / slope + 4.0 * delay);
 
         // phase in cycles on a 1 F node; its rate is the frequency

@@ -74,7 +74,7 @@ def test_known_supply_table():
     assert sorted(sweeps) == [-25, 27, 105]
     supplies, changes = plots.ppm_from_reference(sweeps[-25])
     assert supplies == [1.62, 1.8, 3.6]
-    assert changes == pytest.approx([100, 0, -1000], abs=1e-6)
+    assert changes == pytest.approx([0, 1e6 * (90.0 / 90.009 - 1), 1e6 * (89.91 / 90.009 - 1)], abs=1e-6)
     assert plots.ppm_from_reference(sweeps[27])[1] == pytest.approx([0, 0, 500], abs=1e-6)
 
 
@@ -85,9 +85,9 @@ def test_supply_table_without_a_temperature_fails():
         plots.parse_supply(text)
 
 
-@pytest.mark.parametrize("points", [[(2.5, 100.0), (3.6, 99.0)], [(1.2, 100.0), (1.62, 99.0)]])
+@pytest.mark.parametrize("points", [[(2.5, 100.0), (3.6, 99.0)], [(1.8, 100.0), (3.6, 99.0)]])
 def test_reference_supply_outside_the_sweep_fails(points):
-    with pytest.raises(plots.PlotError, match="does not hold 1.8 V"):
+    with pytest.raises(plots.PlotError, match="does not hold 1.62 V"):
         plots.ppm_from_reference(points)
 
 

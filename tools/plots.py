@@ -17,7 +17,8 @@ from azotick.waveform import WaveformError, read_columns  # noqa: E402
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 SAMPLES = [f"tt_sample_{index}" for index in range(1, 11)]
 SUPPLY_TEMPERATURES = [-25.0, 27.0, 105.0]
-SUPPLY_REFERENCE = 1.8
+# supply changes are taken from the lower end of the range, which every sweep of every corner holds
+SUPPLY_REFERENCE = 1.62
 TRIM_COLUMNS = ["temp_c", "freq_khz", "residual_c"]
 SUPPLY_COLUMNS = ["temp_c", "vdd_v", "freq_khz", "shift_c", "step_c_per_v"]
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
@@ -183,7 +184,7 @@ def read_supply_sweep(path):
 
 
 def ppm_from_reference(points):
-    """Frequency change from the value at 1.8 V, in ppm, at each supply of one sweep."""
+    """Frequency change from the value at SUPPLY_REFERENCE, in ppm, at each supply of one sweep."""
     supplies = [volts for volts, _ in points]
     frequencies = [frequency for _, frequency in points]
     if len(points) < 2:
@@ -304,7 +305,7 @@ def frequency_supply(run, sweeps, path):
         axes.set_title(f"{temperature:g} °C")
         axes.set_xlabel("VDD (V)")
         axes.set_xticks([1.62, 2.5, 3.6])
-    panels[0].set_ylabel("frequency change from 1.8 V (ppm)")
+    panels[0].set_ylabel(f"frequency change from {SUPPLY_REFERENCE:g} V (ppm)")
     handles, labels = panels[0].get_legend_handles_labels()
     plot.legend(handles, labels, loc="lower center", ncol=3, fontsize=7)
     plot.suptitle("Frequency against VDD at each corner", fontsize=9)
