@@ -164,10 +164,10 @@ Every figure of this section comes from the CI run of .ci/run on commit fa2fbe2 
      - %
      - osc, extracted core
    * - Frequency spread, 1 sigma
-     - 27 °C, tt, 200 mismatch samples, on the circuit before VL moved to 0.6 VH
+     - 27 °C, tt, 200 mismatch samples (typ; max is the one-sided 95 % bound)
      -
-     - 3.79
-     - 4.13 (95 % bound)
+     - 3.98
+     - 4.35
      - %
      - records/spread.txt, extracted core
    * - Frequency
@@ -219,13 +219,20 @@ Every figure of this section comes from the CI run of .ci/run on commit fa2fbe2 
      - 0.553
      - °C
      - trim, extracted core
+   * - Error after two-point trim, largest magnitude
+     - as above, 80 mismatch samples (typ is the mean of their worst magnitudes)
+     - 0.082
+     - 0.205
+     - 0.553
+     - °C
+     - records/trim.txt, extracted core
    * - Supply sensitivity
-     - steepest slope between neighbouring supplies of 1.62, 1.8, 2.5, 3.3 and 3.6 V, at -25, 27 and 105 °C (CI run of fa54d29, on the circuit before VL moved to 0.6 VH)
-     - 0.107
-     - 0.120
-     - 0.138
+     - steepest slope between neighbouring supplies of 1.62, 1.8, 2.5, 3.3 and 3.6 V, at -25, 27 and 105 °C
+     - 0.126
+     - 0.144
+     - 0.157
      - °C/V
-     - supply, extracted core
+     - records/supply.txt, extracted core
    * - Supply sensitivity
      - as above, with only 1.62 V, 3.6 V and the corner's own supply at -25 and 105 °C
      - 0.081
@@ -304,7 +311,7 @@ Every figure of this section comes from the CI run of .ci/run on commit fa2fbe2 
      - %
      - osc, extracted core
 
-The three frequency rows at -25, 27 and 105 °C take each corner at its own supplies. The largest trimmed error comes at 80 °C at tt, at -25 °C at slow_cold and in the mismatch sample with the largest error (sample 2), and at 70 °C at fast_hot. The reference's coefficient was retuned with VL at 0.6 VH so that the worst errors at slow_cold and fast_hot are about equal (design notes, Comparator delay and the trim error). The supply sensitivity's first row comes from the last CI run that took all five supplies at every temperature, on the circuit before VL moved to 0.6 VH, whose steepest slopes lay at 105 °C between 3.3 and 3.6 V.
+The three frequency rows at -25, 27 and 105 °C take each corner at its own supplies. The largest trimmed error comes at 80 °C at tt, at -25 °C at slow_cold and in the mismatch sample with the largest error (sample 2), and at 70 °C at fast_hot. The reference's coefficient was retuned with VL at 0.6 VH so that the worst errors at slow_cold and fast_hot are about equal (design notes, Comparator delay and the trim error). The supply sensitivity's first row comes from the supply record, which takes all five supplies at every temperature (make record-supply on cdd9fc9, the circuit of the CI run); its steepest slopes lie at 105 °C between 3.3 and 3.6 V, where the frequency's rise with VDD steepens (design notes, Model). CI's supply bench keeps only the range's ends and the corner's own supply at -25 and 105 °C, which steps over that bend.
 
 Design margins
 --------------
@@ -486,13 +493,34 @@ A single period cannot resolve 0.1 °C. With white noise alone a reading of a fe
 Model
 -----
 
-model/azotick.va is a Verilog-A model under OpenVAF with the ports of the top level. It integrates phase on an internal node at the rate f(T, VDD) and shapes OUT from it without events. The threshold window, the ramp slope of the capacitor and the comparator delay enter as cubics in temperature with a linear supply term, fitted to block runs on the extracted core at the same corner.
+model/azotick.va is a Verilog-A model under OpenVAF with the ports of the top level. It integrates phase on an internal node at f = 1/(2·ΔV/S + 4·t_d) and shapes OUT from it without events. ΔV is VH - VL, S the ramp slope of the capacitor and t_d the loop delay at each threshold (comparator, latch and switch, with the ramp's overshoot). Each enters as a cubic in temperature about 27 °C, times a quadratic in VDD whose coefficients move linearly with temperature. The terms are fitted, at the corner the model bench runs, to settled runs of the whole circuit on the extracted core: the temperature terms at nine temperatures from -25 to 105 °C at the corner's own supply, the supply terms at 0 and 80 °C at 1.62, 2.5 and 3.6 V.
 
-In the model bench runs of ``make sweep`` the model and the transistors, each trimmed at 0 and 100 °C, agree within 0.035 °C at tt, 0.033 °C at slow_cold and 0.031 °C at fast_hot at nine temperatures from -25 to 105 °C, against the specification's 0.5 °C (row model_agreement at tt in CI, README). The untrimmed model frequency lies 0.83 to 1.12 % above the transistors' at those temperatures, which the trim removes.
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
 
-The 1 °C sweeps from -25 to 105 °C and the supply sweeps from 1.62 to 3.6 V in model/sweep were made by ``make sweep`` on commit fa2fbe2, the circuit of the CI run, with the model bench at each corner (model/sweep/record.txt). Their worst trimmed errors are 0.114 °C at tt at 69 °C, 0.192 °C at slow_cold at -25 °C and 0.239 °C at fast_hot at 61 °C. At tt and fast_hot the worst error falls between the transistor runs of the trim bench, which reads the specification's fifteen temperatures, 10 °C apart from -20 to 100 °C, so a 1 °C sweep can find more than the fifteen temperatures do (0.098 and 0.208 °C in the trim rows), besides the up to 0.035 °C by which model and transistors differ.
+   * - Model bench (make sweep on 5f05fa3)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - model against transistors after the trim, nine temperatures
+     - 0.0245 °C
+     - 0.0215 °C
+     - 0.0245 °C
+   * - frequency change from 1.62 to 3.6 V at -25 °C, transistors and model
+     - +153 and +104 ppm
+     - +146 and +117 ppm
+     - +164 and +136 ppm
+   * - the same at 105 °C
+     - +353 and +304 ppm
+     - +343 and +298 ppm
+     - +369 and +330 ppm
+   * - worst trimmed error of the model's 1 °C sweep
+     - -0.104 °C at 70 °C
+     - -0.221 °C at -25 °C
+     - -0.225 °C at 60 °C
 
-The model follows the supply dependence only roughly. Its linear supply terms, fitted to block runs at 1.62 and 3.6 V at 27 °C, raise the frequency by 155 to 199 ppm from 1.8 to 3.6 V, where the transistor runs of CI at tt raise it by 103 ppm at -25 °C, 141 ppm at 27 °C and 314 ppm at 105 °C. The difference is below 0.1 °C of reading, and the supply figures of this datasheet come from the transistor runs.
+The agreement row model_agreement (at most 0.5 °C) and the supply row model_supply_change (at most 100 ppm at -25 and 105 °C, where no supply term is fitted) are judged at tt in CI (README). The untrimmed model frequency lies within 40 ppm of the transistors' at the nine temperatures. The model's supply change falls short of the transistors' by 28 to 49 ppm at the temperature ends, about 0.02 °C of reading, because its supply coefficients move in a straight line with temperature where the transistors' grow faster at both ends (design notes, Model). The 1 °C sweeps from -25 to 105 °C and the supply sweeps from 1.62 to 3.6 V in model/sweep come from the same runs (model/sweep/record.txt). At tt and fast_hot the sweep's worst error falls between the fifteen temperatures that the trim bench reads, so a 1 °C sweep can find more than they do.
 
 Layout
 ------
@@ -514,7 +542,7 @@ The reading depends on VDDD, because the comparator gain stages, the latch and t
 
 Only the core is drawn and extracted. The capacitor, comparators, latch and buffer are schematic netlists with estimated wire loads, and the core's extraction holds no wire resistance. The frequency will move when they are drawn, which the trim absorbs, and the trimmed error must be checked again then.
 
-The mismatch figures of CI rest on ten fixed-seed samples for the trimmed error and thirty for the frequency spread. Thirty samples give 3.15 % in the CI run named in the README, on the circuit with VL at 0.6 VH. The record of 200 samples (records/spread.txt), made on the circuit before VL moved and not made again since, gives 3.79 % with a 95 % upper bound of 4.13 %, between the 3.31 % and 4.02 % of two sets of thirty samples on that circuit (CI runs of fa54d29 and 0ff4985) and below the specification's 5 %. In the same record the comparator delay takes 2.4 to 9.2 % of the period (5.997 % without mismatch), as the comparators' offsets move their delays. Where a comparator's offset exceeds the overshoot past its threshold, the ramp turns before it crosses the threshold, as in one of the thirty samples of CI, and the delay has no meaning there. A fixed share is removed by the trim, and the trimmed error under mismatch is judged by trim_error_mismatch. The record of trimmed errors over 60 samples (records/trim.txt) gives a worst error of 0.724 °C and a mean worst of 0.261 °C, with no sample above 1 °C, read at the seven temperatures that the bench then used, on the circuit before the dummy leg moved to VDDD and VL to 0.6 VH; the record at the fifteen is still to be made.
+The mismatch figures of CI rest on ten fixed-seed samples for the trimmed error and thirty for the frequency spread. The records, made outside CI on the circuit as it stands, take more. Over 200 samples the untrimmed spread is 3.98 % with a 95 % upper bound of 4.35 % (records/spread.txt), below the specification's 5 % and above the design target of 3.2 % that the plan set. The spread is held by the two npn13G2 arrays of the PTAT generator and the reference (about 1.9 % each), the comparators (about 1.2 %) and the matched MOS of the core (design notes, Frequency spread by block); it is removed by the trim and does not enter the trimmed error except through the bow. In the same record the comparator delay takes 1.8 to 10.6 % of the period (5.998 % without mismatch), as the comparators' offsets move their delays. Where a comparator's offset exceeds the overshoot past its threshold, the ramp turns before it crosses the threshold, as in 2 of the 200 samples, and the delay has no meaning there. A fixed share is removed by the trim. Over 80 samples read at the specification's fifteen temperatures (records/trim.txt) the worst trimmed error is -0.553 °C and the mean of the samples' worst magnitudes 0.205 °C, with no sample above 1 °C.
 
 The supply figures are near the resolution of the runs. Periods that pass under different solver fallbacks agree within about 50 ppm, and the neighbour slope resolves about 0.05 °C/V between 3.3 and 3.6 V (README, Simulation cost).
 

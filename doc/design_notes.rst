@@ -466,11 +466,52 @@ Core
 Model
 -----
 
-model/azotick.va integrates phase at f = 1/(2·ΔV/S + 4·t_d), where ΔV is VH - VL, S the mean ramp slope of the capacitor (the harmonic mean of the charge and discharge slopes, so that 2·ΔV/S is the time of both ramps) and t_d the mean delay of the two comparators. The model bench takes ΔV from the core's operating point under its loads, and S and t_d from the last whole capacitor cycle of the transistor run at each of the nine temperatures of the agreement row (from commit fa54d29; before it, from a second oscillator run of one capacitor cycle after the first, which took the fault step of CI 214 s longer in wall time). S is fitted over the middle half of each ramp, clear of the comparators' kickback on the thresholds. Each term is a cubic in temperature about 27 °C. Its largest miss at the nine points is below 10 µV for ΔV, 7 V/s (0.01 %) for S and 14 ps for t_d at every corner.
+model/azotick.va integrates phase at f = 1/(2·ΔV/S + 4·t_d). The model bench fits its three terms to the last whole capacitor cycle of a settled transistor run at each of the nine temperatures of the agreement row: ΔV is the mean of VH - VL over the cycle, S is 2·ΔV over the time that both ramps spend between the thresholds (their crossings with the thresholds as they move), and t_d is a quarter of the rest of the settled period, so that the model's period equals the transistors' at every fitted point. Each term is a cubic in temperature about 27 °C. The supply terms are quadratics in VDD about the corner's own supply, fitted at 0 and 80 °C to runs at 1.62, 2.5 and 3.6 V, whose coefficients move linearly with temperature between and beyond the two.
 
-The model runs about 0.8 % faster than the transistors at every temperature (tt: 99.30 kHz against 98.47 kHz at 20 °C), because the transistor period holds more than the two ramps and four delays. The thresholds seen by the running comparators carry kickback, and the ramp bends near each threshold. The offset is nearly constant, so the two-point trim removes it, and the trimmed residual curves agree within 0.035 °C at tt, 0.026 °C at slow_cold and 0.033 °C at fast_hot (model bench runs of make sweep, record in model/sweep/record.txt).
+Supply terms
+~~~~~~~~~~~~
 
-The supply terms come from block runs at 27 °C at 1.62 and 3.6 V (ΔV -90 ppm/V, S -168 ppm/V, t_d -1376 ppm/V at tt), which together raise the model's frequency by 9 to 42 ppm from 1.8 to 3.6 V, while the transistors' falls by up to 263 ppm (supply bench). The block runs miss part of the circuit's supply dependence, and where it lies was not found. Since the dummy leg of the sink draws from VDDD, the transistors' frequency rises by 118 to 304 ppm over the same range (CI run of bc00a76), so the model now errs in size rather than sign; the sweeps were not made again. The error is under 0.1 °C of reading, so the datasheet takes supply figures from the transistors.
+``make sweep`` on fa2fbe2 showed the old model's linear supply terms, fitted at 27 °C to block runs at 1.62 and 3.6 V, raising its frequency by 155 to 199 ppm from 1.8 to 3.6 V at every temperature, where the transistors' rose by 103, 141 and 314 ppm at -25, 27 and 105 °C (CI supply bench at tt). Runs outside CI on the extracted core at tt (the model's terms of seven temperatures from -25 to 105 °C at 1.62, 1.8, 2.5, 3.3 and 3.6 V, each from a first run of three whole periods) found where the old model missed:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Change from 1.8 to 3.6 V, at tt
+     - -25 °C
+     - 27 °C
+     - 105 °C
+   * - ΔV in the running oscillator
+     - -39 ppm
+     - -204 ppm
+     - -599 ppm
+   * - S, 2·ΔV over the time between the thresholds
+     - -99 ppm
+     - -219 ppm
+     - -429 ppm
+   * - t_d, a quarter of the rest of the period
+     - -2,648 ppm
+     - -2,449 ppm
+     - -2,365 ppm
+   * - comparator delay, mean of both
+     - -2,601 ppm
+     - -2,451 ppm
+     - -2,446 ppm
+   * - frequency, from 1.62 V
+     - +151 ppm
+     - +185 ppm
+     - +355 ppm
+
+- ΔV is not the cause. Its mean over a cycle of the running oscillator agrees with the core's operating point within 0.3 µV at every point, so the kickback on the thresholds changes nothing at this level.
+- The loop delay's supply term hardly changes with temperature, and it alone would raise the frequency by about 170 ppm at every temperature.
+- ΔV and S both fall at high VDD, ΔV faster, and both more at high temperature, so their ratio shortens the ramps by 170 ppm at 105 °C and lengthens them by 59 ppm at -25 °C, and ΔV's fall between 2.5 and 3.6 V is 2.6 times steeper at 105 °C than at 27 °C. The core's operating points put part of it in the two error amplifiers: from 2.5 to 3.6 V the offset between top8 and top1 moves by 15, 26 and 51 µV at -25, 27 and 105 °C in the PTAT generator and by 15, 29 and 67 µV in the reference. The start-up devices that face top1 and nbias leak 7 to 20 pA and change by 1 to 4 pA over that range (ammeters in series with them in a settle deck), too little to matter.
+- The old model's t_d was the comparators' delay, while the period holds the whole loop delay, comparator, latch and switch, with the ramp's overshoot and return: 4·t_d was 595 ns against 689 ns of the period at 27 °C, which is why the old model ran 0.83 to 1.12 % fast. Its S was fitted over the middle half of each ramp, which scattered its supply term by about 30 ppm from one temperature to the next; timed by threshold crossings S and t_d are smooth in both temperature and supply.
+
+So the model takes ΔV from the running oscillator, S and t_d from threshold crossings, and gives each term a quadratic in VDD whose two coefficients move linearly with temperature, fitted at 0 and 80 °C. A single fit temperature cannot give the growth with temperature: fitted at 27 °C alone, a quadratic predicted 163 and 181 ppm at -25 and 105 °C against the transistors' 151 and 355 ppm (the same runs, with the model's equation). Quadratics do not hold the bend between 3.3 and 3.6 V exactly, which leaves 12 to 16 ppm of shape error at the fitted temperatures, and the linear move is a chord of a convex curve, which undershoots at both ends of the range.
+
+The row model_supply_change holds the model's change from 1.62 to 3.6 V against the transistors' at -25 and 105 °C, where no supply term is fitted, within 100 ppm. A model with no supply terms would miss by 153 and 353 ppm, and terms of the wrong sign by more, at both temperatures. ``signoff sim`` of the model bench at tt outside CI on the change gave +104 against +153 ppm at -25 °C and +304 against +353 ppm at 105 °C, 49 ppm at both, and a residual gap of 0.0245 °C (0.0354 °C with the old terms); the model's untrimmed frequency now lies within 40 ppm of the transistors' at the nine temperatures.
+
+The first run of the change fitted the 0 °C supply terms to runs of two whole periods, guessed from the run at the corner's supply, and predicted -31 ppm at -25 °C, of the wrong sign; the row caught it. In those runs the last capacitor cycle lay 97 ppm from the settled period, because VH still drifted as the thresholds' filters lost the charge of the start, which moves the crossings of a cycle but not the period. The runs whose terms are fitted now take three whole periods, and a cycle more than 50 ppm from its period fails the bench (settled three-period runs lie 0 to 15 ppm apart at tt).
 
 The row model_dv_tc holds the fitted coefficient of VH - VL at tt between -145 and 55 ppm/K, about -21 ppm/K since VL moved to 0.6 VH (-45 ppm/K before). The first circuit's trimmed bow moved by about 0.0026 °C per ppm/K of the reference (0.96 °C at -390 ppm/K, 0.09 °C at -47 ppm/K), so the window keeps that part of the error within about 0.32 °C of its tuned value. The planted fault tests/faults/short_ctat_resistors.patch shortens R2 and R3 by 1000 µm in the schematic and the layout script (now from 5935 to 4935 µm). In the fault run of the CI run of fa2fbe2 the model bench fitted -292.7 ppm/K with ΔV at 267.3 mV at 27 °C (VH near 0.668 V, inside its window), so model_dv_tc failed and the fault was caught. The same run's transistors at tt gave a trimmed error of 0.742 °C at -25 °C and -0.701 °C at 60 °C, inside the 2 °C of trim_error, so no transistor row would have caught the slip, and the model agreed with them within 0.048 °C. On 109ed39, with the lengths at 5840 and 4840 µm, the same fault gave -320.4 ppm/K. A patch carries lines of the files around its change, and those of this one held the R3 string's lines of layout/core.py, so the new tap left it unable to apply (git apply --check, before the CI run of 2609492). It was made again from the changed files, and again when the string's unit count came to be read from its order.
 
@@ -539,9 +580,9 @@ Three attempts were made on the other blocks, each measured outside CI:
 2. Core, every mirror and amplifier MOS at 4× area and the same W/L (the table's middle column). The spread falls to 2.72 %, but pm_ptat drops from 57.2° to 36.7° at tt, below its 45°, because of the input capacitance of a 20/20 µm amplifier pair on the high-impedance top1 and top8 nodes. With the pair back at 10/10 µm the margin is 55.4°.
 3. Core and oscillator: amplifier loads 4/20 µm, ptat mirror 6/20 µm, vref mirror 8/15 µm and the bias bank's PMOS copies 3/20 µm, with their bias copies scaled alike, the amplifier pairs and the bank's NMOS sinks at their sizes (the table's last column), and the oscillator's sink units at 10/40 µm. With mismatch in relaxosc only (whole circuit, 12 to 14 seeds a variant) the larger sink gave 0.44 % where the first circuit gives 0.92 %, while 4× area on the charge source changed nothing (0.93 %). On the extracted core pm_ptat was 54.5°, 56.6° and 52.3° at tt, slow_cold and fast_hot, the start-up at slow_cold took 104 µs (84 µs before), and the record of 200 samples (make record-spread on 8b94ff2, outside CI) gave 3.40 % with a 95 % upper bound of 3.71 %, still above 3.2 %. The attempt was not kept, because its CI run (.ci/run on a clean clone of 8d060e1) failed: oxide_power_up reached 3.333 V on the reference amplifier's output NMOS at fast_hot (3.230 V before, limit 3.3 V), as the larger gate banks delay the bias of that amplifier while its output sits at VDD; the start-up fault left the core with no start at all within 400 µs, so the start-up bench gave no figure and the fault counted as not caught; and CI took 170 CPU-minutes against 150. The sink's 2,800 µm² gate bank also slowed the settling of every whole-circuit run: with the settle decks still loading IDIS with a 5/20 µm replica, the supply bench at tt, 105 °C, 1.8 V gave no figure, and with the replica mended a run at slow_cold, 105 °C, 3.3 V needed a sixth rising edge. Its trimmed-error record, outside CI on the same circuit, held 90 samples made in 51 minutes on 8 cores (worst 0.713 °C).
 
-The circuit therefore keeps its first sizes, with 3.79 % in the record of 200 samples (records/spread.txt), and the plan's 3.2 % stays open in signoff/pending. What holds the spread is the two npn13G2 arrays (about 1.9 % each), which need more units and so more CI time than the budget leaves, the comparators, whose larger devices cost the delay-share row or the saturation row, and the matched MOS of the core, whose larger gate banks cost the power-up oxide row and the start-up.
+The circuit therefore keeps its first sizes. The plan's spread budget of 3.2 % is a design target and not a limit of the specification, which asks for at most 5 % and is met. On the circuit as it stands (VL at 0.6 VH, commit cdd9fc9) the record of 200 samples gives 3.98 % with a one-sided 95 % upper bound of 4.35 % (records/spread.txt, ``make record-spread RECORD_JOBS=8``), against 3.79 % and 4.13 % on the first circuit, and thirty samples in CI gave 3.15 % (CI run of fa2fbe2). The target is not met and is not carried as an open item. What holds the spread is the two npn13G2 arrays (about 1.9 % each), which need more units and so more CI time than the budget leaves, the comparators (about 1.2 %), whose larger devices cost the delay-share row or the saturation row, and the matched MOS of the core's amplifiers, mirrors and bias bank, whose larger gate banks cost the power-up oxide row and the start-up (the shares are those of the first circuit in the table above).
 
-In the same 200-sample record the comparator delay takes 2.4 to 9.2 % of the period (4·t_d), against 5.997 % without mismatch, and 49 samples lie above the 7 % budget that comparator_delay_share holds at the corners. A share that does not change with temperature is removed by the trim, and trim_error_mismatch judges what is left on ten samples (0.62 °C at most). The trimmed record of 60 samples (records/trim.txt, other seeds of the same kind) has no sample above 1 °C, its worst at 0.724 °C.
+In the same 200-sample record the comparator delay takes 1.8 to 10.6 % of the period (4·t_d) in the 198 samples that gave delays, against 5.998 % without mismatch, and 55 samples lie above the 7 % budget that comparator_delay_share holds at the corners. A share that does not change with temperature is removed by the trim, and trim_error_mismatch judges what is left on ten samples. The trimmed record of 80 samples on the fifteen temperatures (records/trim.txt, ``make record-trim TRIM_SAMPLES=80 RECORD_JOBS=8`` on cdd9fc9, 66 minutes of 8 cores) has no sample above 1 °C: its worst is -0.553 °C (sample 2, at -25 °C, the sample that CI's row also finds worst) and the mean of the samples' worst magnitudes 0.205 °C.
 
 Power
 -----
@@ -549,3 +590,162 @@ Power
 The first circuit drew 8.103 µW at tt, 1.8 V, 27 °C (CI runs of 46a2ee4 and c0577d3), above the 8 µW stretch row. Of the 4.5 µA drawn from VDD, the sink's 0.6 µA flowed through the dummy leg for the whole charge half of each period, 0.3 µA on average, although nothing on VDD needs it there. The dummy load now hangs from VDDD, so that half of the sink current costs 1.2 V instead of 1.8 V. The power bench gives 7.918 µW (signoff sim at tt outside CI, extracted core), with the frequency at 27 °C moved from 100.640 to 100.634 kHz and vddd_shift at slow_cold from 0.243 to 0.229 °C. With VDDD absent the steering switches are open, so the dummy leg draws nothing. The reference-ready hold draws 15 nA from VDDD (18 nW) and was left as it is.
 
 The change cost part of the supply margin. The frequency used to fall slightly with VDD and now rises slightly, and the steepest neighbour slope of the supply bench went from 0.085, 0.074 and 0.080 °C/V to 0.120, 0.107 and 0.138 °C/V at tt, slow_cold and fast_hot (CI runs of c0577d3 and bc00a76), each at 105 °C between 3.3 and 3.6 V, against the specification's 1 °C/V. A likely cause is that the dummy node, and with it the sink's cascode, used to follow VDD through the charge half of each period, which offset part of the circuit's other supply dependence, but this was not isolated. vddd_shift fell to 0.157, 0.229 and 0.091 °C.
+
+Run history
+-----------
+
+The README gives the figures of the runs it names. The earlier runs, and what changed between them, are kept here.
+
+The circuit change of fa2fbe2
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CI run of fa2fbe2 (2026-12-26, green, the sensor in SIGNOFF OPEN with saturation_recovery on pending, the core in SIGNOFF PASS) was the first on the circuit with VL at 0.6 VH. Against the CI run of 0ff4985 the circuit had changed so that the discharge stack keeps its saturation at fast_hot (section Saturation). VL is tapped at 0.6 VH by a new tap of the R3 string in the schematic and the layout script, the capacitor grew from 4.7 to 5.9 pF to hold the period, the sink legs from 5/20 to 10/20 µm, the ncasc diode from 0.3/20 to 0.46/20 µm with 0.2 pF on ncasc, the comparator mirrors narrowed from 1.5/4 to 1/4 µm, the hold's release copy went from 0.6 to 0.45 of a sink leg, and R2 and R3 from 5840 to 5935 µm, which retuned the reference's coefficient (model_dv_tc -21.35 ppm/K against -45.25). The headroom bench judges each device where it works and feeds two new rows. The figures moved as follows, with the run before in brackets:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Row
+     - tt
+     - slow_cold
+     - fast_hot
+   * - trim_error (°C)
+     - 0.0979 (0.0920)
+     - 0.2064 (0.2107)
+     - 0.2076 (0.1309)
+   * - trim_error_mismatch (°C)
+     - 0.1009 to 0.5529 (0.0978 to 0.4174)
+     - 
+     - 
+   * - freq_27c (kHz)
+     - 100.8 (100.6)
+     - 82.76 (82.69)
+     - 124.8 (124.5)
+   * - freq_spread
+     - 0.03148 (0.04019)
+     - 
+     - 
+   * - supply_sensitivity (°C/V)
+     - 0.0885 (0.0809)
+     - 0.0901 (0.0869)
+     - 0.0806 (0.0797)
+   * - power (µW)
+     - 7.904 (7.918)
+     - 
+     - 
+   * - startup (µs)
+     - 96.98 (85.8)
+     - 87.56 (82.98)
+     - 68.38 (68.63)
+   * - startup_crossing (µs)
+     - 
+     - 
+     - 66.7 (56.89)
+   * - saturation (mV)
+     - 
+     - 57.22 (-2.13)
+     - 
+   * - saturation_slow_cold_3v6, saturation_fast_hot (mV)
+     - 
+     - 57.8 (-2.11)
+     - 11.97 to 12.43 (-70.2 to -69.59)
+   * - saturation_sources (mV), new
+     - 
+     - 40 to 40.32
+     - 26.13 to 26.56
+   * - saturation_recovery (mV), new
+     - 
+     - 3.97 to 4.04
+     - -12.42 to -12.33
+   * - oxide_power_up (V)
+     - 
+     - 3.024 (2.906)
+     - 3.225 (3.23)
+   * - comparator_delay_share (%)
+     - 5.998 (5.996)
+     - 5.856 (5.767)
+     - 5.784 (6.003)
+   * - vddd_shift (°C)
+     - 0.1548 (0.1579)
+     - 0.2236 (0.2299)
+     - 0.08 (0.0914)
+   * - model_agreement (°C)
+     - 0.0354 (0.0292)
+     - 
+     - 
+
+pm_ptat and pm_ref moved by at most 0.5°, oxide and oxide_vddd_off by less than 1 mV, and comparator_delay by less than 0.2 ns. The saturation row before judged every source and sink with the amplifiers, so its figure before is that of another set of devices. The fixed-seed mismatch samples draw new values for the devices whose sizes changed, so freq_spread and trim_error_mismatch come from other samples of the same kind. In mismatch sample 1 of the osc bench the low comparator trips before the ramp reaches VL, so that run gives its frequency and no delay figures (section Oscillator and comparators).
+
+In the CI run of fa2fbe2 five trim runs of mismatch samples, at -25 to -10 °C, fell back after their time step collapsed, and each settled under the 20 ns step limit. No guessed run fell short and had to be made again at full length.
+
+The first release run
+~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/azotick.toml --release`` was run on a clean clone of 109ed39 (2026-12-25, 44.5 minutes while other runs shared the machine). It ended in SIGNOFF FAIL, as a release must while rows are open: spec passed 23 of 27 items, with the three saturation rows unmet and the pending row of model_agreement, which the run met (0.0353 °C), still listed. Lock and faults passed (2 of 2: startup_crossing caught the start-up fault, and model_dv_tc caught the reference fault at -320.4 ppm/K). The later commits remove that pending row. A release needs the saturation rows met or carried as out of reach with their records. The release run was not repeated after the power change of 2026-12-26 or the saturation change named under Results. Since that change the three saturation rows are met, and a release would stop at the new row saturation_recovery, missed at fast_hot, and at the open items of signoff/pending.
+
+CI runs and reference runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+CI's CPU time over that of the reference run (``make reference``, the osc run at tt of commit 7f8134f rerun alone), each taken on this machine on the day of the run. The limit is 280.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 40 26
+
+   * - Measurement
+     - Value
+     - Source
+   * - reference run, before the CI run of fa2fbe2
+     - 27.54 s of CPU, the median of 27.03, 27.54 and 28.03 s
+     - ``python3 tools/reference.py`` (the command of ``make reference``) on this machine, alone, 2026-12-26
+   * - CI, .ci/run on a clean clone of fa2fbe2
+     - 127.6 CPU-minutes (126.9 user, 0.7 system), 7,655 s, in 20.6 minutes (1,236 s)
+     - .ci/run's clock and ``times``
+   * - reference run, after the CI run of fa2fbe2
+     - 28.63 s, the median of 30.79, 28.63 and 27.86 s
+     - the same
+   * - ratio of the CI run of fa2fbe2
+     - 278 against the reference before the run, 267 against the one after
+     - CI's CPU time over the reference's
+   * - CI, .ci/run on a clean clone of 47b4100, whose changes after fa2fbe2 leave the GDS and the simulated netlists as they were
+     - 136.1 CPU-minutes (135.3 user, 0.8 system), 8,166 s, in 22.0 minutes (1,317 s); the same verdicts, and spec/values.csv equal to that of fa2fbe2
+     - the same
+   * - reference runs around that CI run
+     - 28.33 s before it (36.78, 27.87 and 28.33 s) and 28.70 s after it (28.09, 29.40 and 28.70 s); ratios 288 and 285
+     - the same
+   * - CI, .ci/run on a clean clone of b14d232, whose changes after fa2fbe2 are in documents, model sweeps and pending only
+     - 133.7 CPU-minutes (132.9 user, 0.8 system), 8,022 s, in 21.9 minutes (1,316 s); the same verdicts and figures
+     - the same
+   * - reference runs around that CI run
+     - 31.61 s before it (31.61, 32.68 and 30.54 s) and 30.43 s after it (30.43, 33.49 and 28.65 s); ratios 254 and 264
+     - the same
+   * - CI, .ci/run on a clean clone of 2609492, the same circuit, whose osc bench failed on one mismatch sample
+     - 125.2 CPU-minutes (124.5 user, 0.7 system), 7,512 s, in 20.8 minutes (1,248 s)
+     - the same
+   * - reference run, before that CI run
+     - 27.33 s, the median of 27.33, 28.91 and 26.49 s; ratio 275, and 273 against the reference after it (27.54 s)
+     - the same
+   * - reference run, before the CI run of 0ff4985
+     - 28.34 s of CPU, the median of 30.22, 28.34 and 28.06 s
+     - ``python3 tools/reference.py`` (the command of ``make reference``) on this machine, alone, 2026-12-26
+   * - reference run, after the CI run of 0ff4985
+     - 27.54 s, the median of 27.54, 27.14 and 28.07 s
+     - the same
+   * - CI, .ci/run on a clean clone of 0ff4985, the circuit before VL moved
+     - 129.3 CPU-minutes (128.6 user, 0.7 system), 7,758 s, in 21.2 minutes (1,274 s)
+     - the same
+   * - ratio of that run
+     - 274 against the reference before it, 282 against the one after
+     - CI's CPU time over the reference's
+   * - CI, .ci/run on a clean clone of 6009b74, whose changes after 0ff4985 are in documents only
+     - 129.8 CPU-minutes (129.0 user, 0.7 system), 7,785 s, in 21.5 minutes (1,288 s); the same verdicts and figures
+     - the same
+   * - reference run, after that CI run
+     - 28.44 s, the median of 28.44, 29.32 and 27.65 s; ratio 274
+     - the same
+   * - CI, .ci/run on a clean clone of a4b2dd7, whose one code change after 0ff4985 simulates nothing differently
+     - 140.5 CPU-minutes (139.8 user, 0.8 system), 8,432 s, in 22.5 minutes (1,348 s); the same verdicts and figures
+     - the same
+   * - reference run, after that CI run
+     - 26.60 s, the median of 25.43, 26.60 and 32.94 s; ratio 317
+     - the same

@@ -21,7 +21,7 @@ Serious findings
    * - S2
      - On a 0.15 to 0.2 µA tail the comparator delay is 0.25 to 0.38 µs and enters the period four times (9 to 15 % of it). With a trip point that follows VDD this alone gives 1.2 to 8 °C/V, and with PTAT tails the delay scales near T^-1/2.
      - 0.5 µA tails, trip point set on VDDD, 4 t_d at most 7 % of the period, C of about 4.7 pF (5.9 pF since VL moved to 0.6 VH, P2), the delay counted in the trim budget.
-     - Rows supply_sensitivity and comparator_delay. The model bench fits the mean comparator delay as a cubic in temperature at each corner it runs (148.77 ns at 27 °C, -2239 ppm/K at tt, make sweep on fa2fbe2).
+     - Rows supply_sensitivity, comparator_delay and comparator_delay_share. The model bench fits the whole loop delay at each threshold, comparator, latch and switch, as a cubic in temperature at each corner it runs (155.4 ns at 27 °C, -2083 ppm/K at tt, make sweep on 5f05fa3), against 148.8 ns of comparator delay.
    * - S3
      - A latch, switch drivers and a buffer on VDD = 3.6 V put 3.6 V on gates, above the 3.3 V that the hv MOS allow.
      - Everything that switches runs on VDDD (1.08 to 1.32 V).
@@ -236,7 +236,12 @@ The landed first circuit was read device by device and run outside CI on the sch
      - The frequency spread was 3.79 % over 200 samples against the plan's 3.2 %. Enlarging the matched devices adds gate capacitance to the PTAT loop, to the reference's drive node and, in the oscillator, to IDIS.
      - minor
      - None kept. Larger amplifier loads, mirrors, bank copies and sink units gave 3.40 % but, in their CI run, took oxide_power_up to 3.333 V at fast_hot, left the planted start-up fault with no start at all and took CI to 170 CPU-minutes. A 20/20 µm amplifier pair took pm_ptat to 36.7°, and larger comparator devices cost comparator_delay_share or the saturation margin (design notes, Frequency spread by block). The budget stays open in signoff/pending.
-     - Rows freq_spread, oxide_power_up, pm_ptat, comparator_delay_share and the start-up fault; the spread record.
+     - Rows freq_spread, oxide_power_up, pm_ptat, comparator_delay_share and the start-up fault; the spread record, SPREAD_FIGURE. The plan's 3.2 % is a design target and not a limit of the specification, whose 5 % is met; the target and the record stand in the design notes and the datasheet.
+   * - C11
+     - The model's linear supply terms, fitted at 27 °C alone, raised its frequency by 155 to 199 ppm from 1.8 to 3.6 V at every temperature, where the transistors' rose by 103, 141 and 314 ppm at -25, 27 and 105 °C (make sweep on fa2fbe2). Before the dummy leg of the sink moved to VDDD the model's change had the wrong sign (model sweeps of 109ed39 against the supply bench of that circuit), and no row noticed either.
+     - minor
+     - ΔV, S and t_d are split by threshold crossings, and each carries a quadratic in VDD whose coefficients move linearly with temperature, fitted at 0 and 80 °C (design notes, Model).
+     - Row model_supply_change at tt: the model's change from 1.62 to 3.6 V against the transistors' at -25 and 105 °C, where no supply term is fitted, within 100 ppm (49 ppm in the model bench of make sweep on 5f05fa3).
 
 The second review of the plan left three cases open, and they are answered as follows.
 
