@@ -129,7 +129,7 @@ The figures below are taken at three corners of process, supply and temperature.
 Electrical characteristics
 --------------------------
 
-Every figure of this section comes from the CI run of .ci/run on commit fa2fbe2 named in the README (2026-12-26), except the rows that name another run. Each whole-circuit run simulates the extracted netlist of the drawn core (wiring capacitance, 5,818 fF in all, and no wire resistance) together with the schematic netlists of comparator, srlatch, outbuf, relaxosc and azotick, which carry estimated wire loads. signoff words these rows "on the schematic" because comparator, srlatch and outbuf have no layout. Min and max are taken over the three corners unless the conditions name mismatch samples, and typical is the tt corner. The frequency sensitivity is the slope between the 0 and 100 °C points of each trim table.
+Every figure of this section comes from the CI run of .ci/run on commit 48ea52b named in the README (2026-12-26), except the rows that name another run or a record. Each whole-circuit run simulates the extracted netlist of the drawn core (wiring capacitance, 5,818 fF in all, and no wire resistance) together with the schematic netlists of comparator, srlatch, outbuf, relaxosc and azotick, which carry estimated wire loads. signoff words these rows "on the schematic" because comparator, srlatch and outbuf have no layout. Min and max are taken over the three corners unless the conditions name mismatch samples, and typical is the tt corner. The frequency sensitivity is the slope between the 0 and 100 °C points of each trim table.
 
 .. list-table::
    :header-rows: 1
@@ -403,22 +403,22 @@ Main curves
 .. figure:: frequency_temperature.png
    :alt: frequency of OUT against temperature at tt, slow_cold and fast_hot
 
-   Untrimmed frequency against temperature at each corner's own supplies. The points are the transistor runs of the trim bench at the fifteen temperatures on the extracted core (CI run of fa2fbe2) and the lines are the model's 1 °C sweeps (model/sweep, see Model). The model's frequency lies 0.83 to 1.12 % above the transistor points, which the trim removes.
+   Untrimmed frequency against temperature at each corner's own supplies. The points are the transistor runs of the trim bench at the fifteen temperatures on the extracted core (CI run of 48ea52b) and the lines are the model's 1 °C sweeps (model/sweep, make sweep on 5f05fa3, see Model). The model's frequency lies within 40 ppm of the transistor points of its own bench.
 
 .. figure:: trim_residual.png
    :alt: error after the two-point trim against temperature
 
-   Reading minus temperature after the two-point trim at 0 and 100 °C. The points are the transistor runs at the three corners and the grey lines the ten mismatch samples at tt (trim bench at the fifteen temperatures, extracted core, CI run of fa2fbe2). The coloured lines are the model's 1 °C sweeps, each trimmed in the same way.
+   Reading minus temperature after the two-point trim at 0 and 100 °C. The points are the transistor runs at the three corners and the grey lines the ten mismatch samples at tt (trim bench at the fifteen temperatures, extracted core, CI run of 48ea52b). The coloured lines are the model's 1 °C sweeps, each trimmed in the same way.
 
 .. figure:: frequency_supply.png
    :alt: frequency change against VDD at -25, 27 and 105 degrees
 
-   Frequency change from its value at VDD = 1.8 V against VDD at -25, 27 and 105 °C, at each corner with its own VDDD. The points are the transistor runs of the supply bench (extracted core, CI run of bc00a76) and the lines the model's supply sweeps (make sweep on 109ed39, before the dummy leg of the sink moved to VDDD), both on the circuit before VL moved to 0.6 VH. The CI supply bench no longer takes 1.8 V at -25 and 105 °C, so the plot was not made again. At tt, 27 °C, 1 °C is 3,090 ppm of the frequency. The largest change, 304 ppm at fast_hot, 105 °C and 3.6 V, moves that corner's reading by about 0.08 °C.
+   Frequency change from its value at VDD = 1.62 V against VDD at -25, 27 and 105 °C, at each corner with its own VDDD. The points are the transistor runs of the supply bench (extracted core, CI run of 48ea52b), which takes five supplies at 27 °C and the range's ends and the corner's own supply at -25 and 105 °C, and the lines the model's supply sweeps (make sweep on 5f05fa3), whose supply terms are fitted at 0 and 80 °C. At tt, 27 °C, 1 °C is 3,080 ppm of the frequency. The largest change, 369 ppm at fast_hot, 105 °C and 3.6 V, moves that corner's reading by about 0.15 °C. At -25 °C both curves turn down at the top of the range, the transistors' after a peak of +182 ppm at 3.3 V (records/supply.txt, all five supplies at every temperature) and the model's after +153 ppm near 3.0 V, its quadratic extrapolated from the two fitted temperatures.
 
 .. figure:: startup.png
    :alt: VH and OUT against time after the supply ramp
 
-   VH and OUT at tt, 27 °C, with VDD and VDDD ramped together from 0 in 10 µs (start-up bench, extracted core, CI run of fa2fbe2). VH passes 0.5 V at 72.1 µs, and the first edge of OUT follows at 78.4 µs. The dashed line marks the start-up time of 97.0 µs, when both loops are within 1 % and a full period has passed.
+   VH and OUT at tt, 27 °C, with VDD and VDDD ramped together from 0 in 10 µs (start-up bench, extracted core, CI run of 48ea52b). VH passes 0.5 V at 72.1 µs, and the first edge of OUT follows at 78.4 µs. The dashed line marks the start-up time of 97.0 µs, when both loops are within 1 % and a full period has passed.
 
 The plots are drawn by ``python3 tools/plots.py RUN``, where RUN is the spec folder of a sign-off run of the sensor (build/signoff/azotick/spec of the CI run named above). The script also reads the model's sweeps from model/sweep and fails, naming the missing file, when any input of a plot is absent. It needs matplotlib.
 

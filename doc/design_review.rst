@@ -57,7 +57,7 @@ Minor findings
    * - M2
      - The reference resistors of the plan gave VH = 0.589 V at -240 ppm/K rather than 0.60 V at -500 ppm/K. The flat point is near -270 ppm/K for rppd alone and near -400 ppm/K with the comparator delay.
      - R2 and R1 recomputed with the kit's Vbe, tuning started near -400 ppm/K. On the whole circuit the residual at -390 ppm/K was 0.96 °C, and the flat point came out near -50 ppm/K, so R2 was lengthened to give -47 ppm/K (0.08 °C at tt). With VL at 0.6 VH it was retuned to -21 ppm/K, which evens the worst errors of slow_cold and fast_hot (P2).
-     - Row trim_error at every corner. The model bench fits VH - VL from the core's operating point at nine temperatures, and row model_dv_tc holds its coefficient at tt (-21.35 ppm/K in the CI run named in the README), with a planted fault that moves it (-292.7 ppm/K in that run's fault check).
+     - Row trim_error at every corner. The model bench fits VH - VL, its mean over a cycle of the running oscillator, at nine temperatures, and row model_dv_tc holds its coefficient at tt (-21.33 ppm/K in the CI run named in the README), with a planted fault that moves it (-292.7 ppm/K in that run's fault check).
    * - M3
      - The oscillator current was undercounted (0.65 to 0.75 µA, not 0.30 µA), and the comparator tails raise the total.
      - Power budget restated at 7.7 µW.
