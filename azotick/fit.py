@@ -16,13 +16,23 @@ def polyfit(xs, ys, degree):
         raise FitError(f"{len(set(xs))} distinct points cannot fix a polynomial of degree {degree}")
     if not all(math.isfinite(value) for value in xs + ys):
         raise FitError("a point is not a finite number")
+    scale = max(abs(x) for x in xs) or 1.0
+    solution = least_squares([[(x / scale) ** power for power in range(degree + 1)] for x in xs], ys)
+    return [value / scale ** power for power, value in enumerate(solution)]
+
+
+def least_squares(rows, ys):
+    """Coefficients of the least-squares combination of the basis values in each row that gives ys."""
+    rows, ys = [list(row) for row in rows], list(ys)
+    if len(rows) != len(ys):
+        raise FitError(f"{len(rows)} rows of basis values but {len(ys)} values")
+    if not all(math.isfinite(value) for value in ys + [value for row in rows for value in row]):
+        raise FitError("a point is not a finite number")
 
     # normal equations, solved by elimination with partial pivoting
-    size = degree + 1
-    scale = max(abs(x) for x in xs) or 1.0
-    us = [x / scale for x in xs]
-    matrix = [[sum(u ** (row + col) for u in us) for col in range(size)] for row in range(size)]
-    vector = [sum(y * u ** row for u, y in zip(us, ys)) for row in range(size)]
+    size = len(rows[0])
+    matrix = [[sum(row[i] * row[j] for row in rows) for j in range(size)] for i in range(size)]
+    vector = [sum(row[i] * y for row, y in zip(rows, ys)) for i in range(size)]
     for col in range(size):
         pivot = max(range(col, size), key=lambda row: abs(matrix[row][col]))
         if abs(matrix[pivot][col]) < 1e-12 * max(abs(value) for line in matrix for value in line):
@@ -36,7 +46,7 @@ def polyfit(xs, ys, degree):
     solution = [0.0] * size
     for row in reversed(range(size)):
         solution[row] = (vector[row] - sum(matrix[row][col] * solution[col] for col in range(row + 1, size))) / matrix[row][row]
-    return [value / scale ** power for power, value in enumerate(solution)]
+    return solution
 
 
 def polyval(coefficients, x):

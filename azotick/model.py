@@ -1,4 +1,4 @@
-"""Model bench: block runs fitted as polynomials in temperature, then the Verilog-A model against the transistors."""
+"""Model bench: transistor runs fitted as polynomials in temperature and supply, then the Verilog-A model against the transistors."""
 
 import argparse
 import json
@@ -8,7 +8,7 @@ from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
 from . import fit, runs, trim
-from .waveform import WaveformError, at, crossings, last_cycle, read_columns, read_wrdata
+from .waveform import WaveformError, crossings, last_cycle, mean, read_columns, read_wrdata
 
 TEMPERATURES = [-25, -10, 0, 20, 40, 60, 80, 100, 105]
 DEGREE = 3
@@ -45,16 +45,6 @@ class Block:
     delay: float
 
 
-def cycle_mean(times, values, begin, end):
-    """Time average of a piecewise linear waveform from begin to end."""
-    area = 0.0
-    for index in range(1, len(times)):
-        start, stop = max(times[index - 1], begin), min(times[index], end)
-        if stop > start:
-            area += (at(times, values, start) + at(times, values, stop)) / 2 * (stop - start)
-    return area / (end - begin)
-
-
 def terms(passed, temp, vdd, period):
     """The model's three terms in the last whole capacitor cycle of a settled run.
 
@@ -74,30 +64,19 @@ def terms(passed, temp, vdd, period):
     if abs(length / period.seconds - 1.0) > CYCLE_TOLERANCE:
         raise ModelError(f"{passed}: the last capacitor cycle lasts {length * 1e6:.5f} us against a settled period of "
                          f"{period.seconds * 1e6:.5f} us, more than {CYCLE_TOLERANCE * 1e6:g} ppm apart")
-    dv = cycle_mean(times, [high - low for high, low in zip(vh, vl)], cycle.begin, cycle.end)
+    dv = mean(times, [high - low for high, low in zip(vh, vl)], cycle.begin, cycle.end)
     between = (cycle.low_down - cycle.high_down) + (cycle.end - cycle.low_up)
     return Block(temp=temp, vdd=vdd, dv=dv, slope=2.0 * dv / between, delay=(period.seconds - between) / 4.0)
 
 
 def supply_coefficients(base, others):
     """Relative change of each term against VDD at one temperature, c1 u + c2 u^2 with u = VDD - base.vdd, least squares."""
-    found = {}
-    for name in TERMS:
-        us = [item.vdd - base.vdd for item in others]
-        ys = [getattr(item, name) / getattr(base, name) - 1.0 for item in others]
-        if len(set(us)) < len(SUPPLY_POWERS) or 0.0 in us:
-            raise fit.FitError(f"{len(set(us))} other supplies at {base.temp:g} C cannot fix a quadratic through the corner's own")
-        # through the origin: the normal equations of u and u^2 alone
-        suu = sum(u ** 2 for u in us)
-        su3 = sum(u ** 3 for u in us)
-        su4 = sum(u ** 4 for u in us)
-        suy = sum(u * y for u, y in zip(us, ys))
-        su2y = sum(u ** 2 * y for u, y in zip(us, ys))
-        det = suu * su4 - su3 ** 2
-        if abs(det) < 1e-12 * suu * su4:
-            raise fit.FitError(f"the supplies at {base.temp:g} C are degenerate for a quadratic")
-        found[name] = ((su4 * suy - su3 * su2y) / det, (suu * su2y - su3 * suy) / det)
-    return found
+    us = [item.vdd - base.vdd for item in others]
+    if len(set(us)) < len(SUPPLY_POWERS) or 0.0 in us:
+        raise fit.FitError(f"{len(set(us))} other supplies at {base.temp:g} C cannot fix a quadratic through the corner's own")
+    rows = [[u ** power for power in SUPPLY_POWERS] for u in us]
+    return {name: tuple(fit.least_squares(rows, [getattr(item, name) / getattr(base, name) - 1.0 for item in others]))
+            for name in TERMS}
 
 
 def fitted(blocks, vdd, supply_blocks=()):
@@ -239,21 +218,21 @@ def bench():
     # the other supplies, each run guessed from the run at the same temperature and the corner's supply;
     # a run whose terms are fitted takes three whole periods, since over two the last capacitor cycle
     # can still carry the drift of VH after the start (see terms)
-    def at_supply(prefix, temp, volts, rises):
+    def at_supply(prefix, temp, volts, fewest=0):
         place = folder / runs.folder_name(prefix, temp, vdd=volts)
         guess = runs.scaled(own[temp], temp, temp)
-        return runs.settled_run(place, header, netlist, temp, volts, vddd, replace(guess, rises=max(guess.rises, rises)))
+        return runs.settled_run(place, header, netlist, temp, volts, vddd, replace(guess, rises=max(guess.rises, fewest)))
 
     supply_blocks = []
     for temp in SUPPLY_FIT_TEMPERATURES:
         for volts in SUPPLY_POINTS:
             if volts != vdd:
-                measured, _, passed = at_supply("supply", temp, volts, runs.THREE_PERIODS)
+                measured, _, passed = at_supply("supply", temp, volts, fewest=runs.THREE_PERIODS)
                 supply_blocks.append(terms(passed, temp, volts, measured))
     parameters = fitted(blocks, vdd, supply_blocks)
     (folder / "fit.json").write_text(json.dumps({"parameters": parameters, "blocks": [asdict(item) for item in blocks],
                                                  "supply_blocks": [asdict(item) for item in supply_blocks]}, indent=1))
-    check = {(temp, volts): own[temp].frequency if volts == vdd else at_supply("check", temp, volts, 0)[0].frequency
+    check = {(temp, volts): own[temp].frequency if volts == vdd else at_supply("check", temp, volts)[0].frequency
              for temp in SUPPLY_CHECK_TEMPERATURES for volts in SUPPLY_ENDS}
 
     osdi = compile_model(folder / "openvaf")

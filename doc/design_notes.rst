@@ -513,6 +513,8 @@ The row model_supply_change holds the model's change from 1.62 to 3.6 V against 
 
 The first run of the change fitted the 0 °C supply terms to runs of two whole periods, guessed from the run at the corner's supply, and predicted -31 ppm at -25 °C, of the wrong sign; the row caught it. In those runs the last capacitor cycle lay 97 ppm from the settled period, because VH still drifted as the thresholds' filters lost the charge of the start, which moves the crossings of a cycle but not the period. The runs whose terms are fitted now take three whole periods, and a cycle more than 50 ppm from its period fails the bench (settled three-period runs lie 0 to 15 ppm apart at tt).
 
+The datasheet's supply plot referred every change to 1.8 V, which the supply bench in CI no longer runs at -25 and 105 °C at slow_cold and fast_hot, so the plot had stayed on an older circuit. tools/plots.py now refers the changes to 1.62 V, which every sweep of every corner holds.
+
 The row model_dv_tc holds the fitted coefficient of VH - VL at tt between -145 and 55 ppm/K, about -21 ppm/K since VL moved to 0.6 VH (-45 ppm/K before). The first circuit's trimmed bow moved by about 0.0026 °C per ppm/K of the reference (0.96 °C at -390 ppm/K, 0.09 °C at -47 ppm/K), so the window keeps that part of the error within about 0.32 °C of its tuned value. The planted fault tests/faults/short_ctat_resistors.patch shortens R2 and R3 by 1000 µm in the schematic and the layout script (now from 5935 to 4935 µm). In the fault run of the CI run of fa2fbe2 the model bench fitted -292.7 ppm/K with ΔV at 267.3 mV at 27 °C (VH near 0.668 V, inside its window), so model_dv_tc failed and the fault was caught. The same run's transistors at tt gave a trimmed error of 0.742 °C at -25 °C and -0.701 °C at 60 °C, inside the 2 °C of trim_error, so no transistor row would have caught the slip, and the model agreed with them within 0.048 °C. On 109ed39, with the lengths at 5840 and 4840 µm, the same fault gave -320.4 ppm/K. A patch carries lines of the files around its change, and those of this one held the R3 string's lines of layout/core.py, so the new tap left it unable to apply (git apply --check, before the CI run of 2609492). It was made again from the changed files, and again when the string's unit count came to be read from its order.
 
 Period jitter

@@ -36,3 +36,19 @@ def test_too_few_or_garbled_points_fail(xs, ys, match):
 def test_the_worst_residual_is_found_in_either_order(ys, where):
     miss, at = fit.worst_residual([0.0], [0.0, 1.0, 2.0, 3.0], ys)
     assert (miss, at) == (pytest.approx(0.3), where)
+
+
+def test_least_squares_without_a_constant_recovers_a_quadratic_through_the_origin():
+    us = [-0.18, 0.7, 1.8]
+    rows = [[u, u ** 2] for u in us]
+    assert fit.least_squares(rows, [2e-4 * u - 3e-5 * u ** 2 for u in us]) == pytest.approx([2e-4, -3e-5], rel=1e-9)
+
+
+@pytest.mark.parametrize("rows, ys, match", [
+    ([[1.0, 1.0], [2.0, 2.0], [3.0, 3.0]], [1.0, 2.0, 3.0], "degenerate"),
+    ([[1.0, 1.0], [2.0, 4.0]], [1.0], "rows of basis values"),
+    ([[1.0, 1.0], [2.0, math.inf]], [1.0, 2.0], "finite"),
+])
+def test_least_squares_on_degenerate_or_garbled_rows_fails(rows, ys, match):
+    with pytest.raises(fit.FitError, match=match):
+        fit.least_squares(rows, ys)

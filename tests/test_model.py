@@ -98,12 +98,17 @@ def test_supply_changes_are_relative_to_the_lower_supply_and_their_gap_has_no_si
     assert found[105] == pytest.approx((320.0, 300.0, 20.0))
 
 
+def write_run(folder, times, ramp, high, low):
+    """An osc bench's out.txt with the given ramp and thresholds, and OUT and the comparator outputs at 0."""
+    columns = [[0.0] * len(times), high, low, ramp, [0.0] * len(times), [0.0] * len(times), [0.0] * len(times)]
+    (folder / "out.txt").write_text("".join(" ".join(f"{time:.9e} {column[index]:.9e}" for column in columns) + "\n"
+                                            for index, time in enumerate(times)))
+
+
 def test_terms_make_up_the_cycle_and_take_the_threshold_mean(tmp_path):
     times, values, high, low = triangle(62e3, 31e3, step=5e-9)
     high = [0.6 + 0.0001 * (index % 2) for index in range(len(times))]
-    columns = [[0.0] * len(times), high, low, values, [0.0] * len(times), [0.0] * len(times), [0.0] * len(times)]
-    (tmp_path / "out.txt").write_text("".join(" ".join(f"{time:.9e} {column[index]:.9e}" for column in columns) + "\n"
-                                              for index, time in enumerate(times)))
+    write_run(tmp_path, times, values, high, low)
     cycle = waveform.last_cycle(times, values, high, low)
     period = waveform.Period(seconds=(cycle.end - cycle.begin) * (1 + 10e-6), duty=0.5, cycles=2)
     found = model.terms(tmp_path, 27, 1.8, period)
@@ -114,9 +119,7 @@ def test_terms_make_up_the_cycle_and_take_the_threshold_mean(tmp_path):
 
 def test_terms_refuse_a_cycle_that_has_not_settled_to_the_period(tmp_path):
     times, values, high, low = triangle(62e3, 31e3, step=5e-9)
-    columns = [[0.0] * len(times), high, low, values, [0.0] * len(times), [0.0] * len(times), [0.0] * len(times)]
-    (tmp_path / "out.txt").write_text("".join(" ".join(f"{time:.9e} {column[index]:.9e}" for column in columns) + "\n"
-                                              for index, time in enumerate(times)))
+    write_run(tmp_path, times, values, high, low)
     cycle = waveform.last_cycle(times, values, high, low)
     with pytest.raises(model.ModelError, match="more than 50 ppm apart"):
         model.terms(tmp_path, 27, 1.8, waveform.Period(seconds=(cycle.end - cycle.begin) * (1 + 97e-6), duty=0.5, cycles=2))
