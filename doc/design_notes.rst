@@ -184,7 +184,7 @@ The trim bench on the fifteen temperatures, before (7f8134f, grid restored) and 
 
 Solver options tried on the osc deck at tt and not kept: trtol = 10 (-9 % of CPU, period -22 ppm), trtol = 14 (-15 %, -48 ppm) and trtol = 20 (-21 %, and one period 9,376 ppm short); itl4 = 20 and 40 (no change, since every one of the 1,800 rejected time points of a run is rejected for its truncation error, not for Newton's method); the core's settle over 100 µs instead of 200 µs (VH off by up to 680 ppm at slow_cold, 105 °C, where 200, 400 and 800 µs agree within 0.05 ppm) and in 2 or 5 µs steps (about 5 % less of a settle that is a fifth of a run, VH within 0.13 ppm; not kept, for too little gain); and the core's operating point by Newton's method from the like run's, with every node of it as .nodeset (0.4 s against 3.5 s, VH within 0.26 ppm of the pseudo-transient's). 7 of 56 steps along the trim benches' temperatures, all at 60 °C and above, diverged to NaN, and an operating point that has diverged leaves a pseudo-transient in the same deck nothing to start from. With Newton's method alone (gminsteps and srcsteps at 0) a divergence fails within 2 s and the pseudo-transient can follow in a deck of its own, but the trim bench at tt then took 270 s against 284 s, and its frequencies moved by 4 to 8 ppm against runs that settled by the pseudo-transient, so a bench in which some runs fall back carries a step of that size between them (trim_error at tt 0.0904 against 0.0920 °C). It was not kept.
 
-The CPU time of a whole CI run moves with the load that the host puts on eight processes at once. Two CI runs on clean clones, of bde3cd0 and of 14838a3, took 7,733 and 8,257 s of CPU although the second simulated 7 % less (the osc bench's mismatch samples no longer made again at full length), while the reference run alone took 28.44, 28.53 and 27.75 s over the same two hours. The ratio of the first was 272, that of the second 298, so one CI run gives the ratio within about 7 %. The run margin was then cut from 0.2 to 0.1 periods, since guesses scaled from a like run err 0.3 to 1 % long and a first guess takes the slowest corner's period, which saves about 3 % of every whole-circuit run. The CI run of 0ff4985, with every change above, took 7,758 s of CPU, 274 reference runs against the reference taken just before it (28.34 s) and 282 against the one just after (27.54 s). Two further CI runs of the same simulations, of 6009b74 and a4b2dd7, gave 274 and 317 (7,785 s over 28.44 s, 8,432 s over 26.60 s), so the ratio is not held under 280 and the item stays open (ci-budget). What is left lies, by the single-bench CPU times in the README, in the trim bench's ten mismatch samples (150 runs, about 45 % of CI), the start-up bench's eleven runs of 150 to 400 µs from a supply ramp in 50 ns steps (about 12 %), the core's pseudo-transient settle of about 3.5 s before each whole-circuit run (about 12 %), and the third whole period that most runs still need. With VL at 0.6 VH and the other changes of the Saturation section, which keep the period and the number of runs, the CI run of fa2fbe2 took 7,655 s of CPU, 278 and 267 reference runs against the references just before and after it (27.54 and 28.63 s), and the CI run of 2609492 before it 7,512 s, 275 and 273. The CI run of b14d232, with the same simulations, took 8,022 s against references of 31.61 and 30.43 s, 254 and 264, on a host that ran slower that hour, and the CI run of 47b4100, the same simulations again, 8,166 s against 28.33 and 28.70 s, 288 and 285. The model's supply terms took the model bench from eleven to nineteen whole-circuit runs, and the CI run of 48ea52b took 8,064 s against references of 28.99 and 26.11 s, 278 and 309, and that of fa3b3a1, the same simulations, 7,886 s against 27.94 and 29.00 s, 282 and 272.
+The CPU time of a whole CI run moves with the load that the host puts on eight processes at once. Two CI runs on clean clones, of bde3cd0 and of 14838a3, took 7,733 and 8,257 s of CPU although the second simulated 7 % less (the osc bench's mismatch samples no longer made again at full length), while the reference run alone took 28.44, 28.53 and 27.75 s over the same two hours. The ratio of the first was 272, that of the second 298, so one CI run gives the ratio within about 7 %. The run margin was then cut from 0.2 to 0.1 periods, since guesses scaled from a like run err 0.3 to 1 % long and a first guess takes the slowest corner's period, which saves about 3 % of every whole-circuit run. The CI run of 0ff4985, with every change above, took 7,758 s of CPU, 274 reference runs against the reference taken just before it (28.34 s) and 282 against the one just after (27.54 s). Two further CI runs of the same simulations, of 6009b74 and a4b2dd7, gave 274 and 317 (7,785 s over 28.44 s, 8,432 s over 26.60 s), so the ratio is not held under 280 and the item stays open (ci-budget). What is left lies, by the single-bench CPU times in the README, in the trim bench's ten mismatch samples (150 runs, about 45 % of CI), the start-up bench's eleven runs of 150 to 400 µs from a supply ramp in 50 ns steps (about 12 %), the core's pseudo-transient settle of about 3.5 s before each whole-circuit run (about 12 %), and the third whole period that most runs still need. With VL at 0.6 VH and the other changes of the Saturation section, which keep the period and the number of runs, the CI run of fa2fbe2 took 7,655 s of CPU, 278 and 267 reference runs against the references just before and after it (27.54 and 28.63 s), and the CI run of 2609492 before it 7,512 s, 275 and 273. The CI run of b14d232, with the same simulations, took 8,022 s against references of 31.61 and 30.43 s, 254 and 264, on a host that ran slower that hour, and the CI run of 47b4100, the same simulations again, 8,166 s against 28.33 and 28.70 s, 288 and 285. The model's supply terms took the model bench from eleven to nineteen whole-circuit runs, and the CI run of 48ea52b took 8,064 s against references of 28.99 and 26.11 s, 278 and 309, that of fa3b3a1, the same simulations, 7,886 s against 27.94 and 29.00 s, 282 and 272, and that of ba5d5bb 7,872 s against 27.99 and 26.70 s, 281 and 295.
 
 Crossing runs
 -------------
@@ -709,6 +709,12 @@ CI's CPU time over that of the reference run (``make reference``, the osc run at
    * - ratio of the CI run of fa2fbe2
      - 278 against the reference before the run, 267 against the one after
      - CI's CPU time over the reference's
+   * - CI, .ci/run on a clean clone of ba5d5bb, the model bench on the project's own mean and least-squares code
+     - 131.2 CPU-minutes (130.4 user, 0.8 system), 7,872 s, in 23.6 minutes (1,416 s); green, spec/values.csv equal to that of 48ea52b
+     - the same
+   * - reference runs around that CI run
+     - 27.99 s before it (27.99, 27.56 and 29.26 s) and 26.70 s after it (26.70, 27.52 and 26.68 s); ratios 281 and 295
+     - the same
    * - CI, .ci/run on a clean clone of fa3b3a1, documents and pending only after 48ea52b
      - 131.4 CPU-minutes (130.7 user, 0.8 system), 7,886 s, in 24.4 minutes (1,461 s); green, spec/values.csv equal to that of 48ea52b
      - the same

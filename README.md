@@ -104,7 +104,7 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 
 The test command is `make test`, which .ci/run calls after installing what it uses: pytest on the measurement code, the layout, and `signoff run` on each configuration in signoff/, whole. signoff/azotick.toml is the sensor, with the locked limits of the specification (signoff/azotick.limits.toml, which `signoff run` compares with the lock by itself), the project's own rows and two planted faults. signoff/core.toml is the drawn core alone: DRC, LVS, its extraction, the reference window under its loads and two kit rules, with a planted layout fault. .ci/run prints signoff/pending at the end, the one list of what is not met or not built, each with its reason.
 
-The last CI run, `bash .ci/run` on a clean clone of 48ea52b with an empty HOME and CI=true on this machine (8 cores, 2026-12-26, signoff 1.6c), was green (exit 0) in 24.7 minutes. The sensor's configuration ended in SIGNOFF OPEN: lock 2 of 2, spec 28 of 29 with saturation_recovery missed at fast_hot and listed in signoff/pending, and faults 2 of 2 (the start-up fault caught by startup_crossing, the reference fault, R2 and R3 shortened by 1000 µm, by model_dv_tc at -292.7 ppm/K). The core's configuration ended in SIGNOFF PASS: DRC clean, LVS matched (151 devices, 10 ports), its nine rows met and its layout fault caught by latchup_tie. Every row of the sensor gave the same figure as the release run named under Results.
+The last CI run, `bash .ci/run` on a clean clone of 48ea52b with an empty HOME and CI=true on this machine (8 cores, 2026-12-26, signoff 1.6c), was green (exit 0) in 24.7 minutes. The sensor's configuration ended in SIGNOFF OPEN: lock 2 of 2, spec 28 of 29 with saturation_recovery missed at fast_hot and listed in signoff/pending, and faults 2 of 2 (the start-up fault caught by startup_crossing, the reference fault, R2 and R3 shortened by 1000 µm, by model_dv_tc at -292.7 ppm/K). The core's configuration ended in SIGNOFF PASS: DRC clean, LVS matched (151 devices, 10 ports), its nine rows met and its layout fault caught by latchup_tie. Every row of the sensor gave the same figure as the release run named under Results, and so did the CI runs of fa3b3a1 and ba5d5bb, both green (Simulation cost).
 
 A release is cut only on SIGNOFF PASS of `signoff run signoff/azotick.toml --release`, which applies the release bars: nothing may be open. The release run named under Results ended in SIGNOFF FAIL, so there is no release yet, for the reasons given there.
 
@@ -120,8 +120,10 @@ CI's CPU time is budgeted against a reference run that never changes: the osc ru
 | ratio | 278 against the reference before the run, 309 against the one after | CI's CPU time over the reference's |
 | CI, .ci/run on a clean clone of fa3b3a1, which changes only documents and pending after 48ea52b | 131.4 CPU-minutes (130.7 user, 0.8 system), 7,886 s, in 24.4 minutes (1,461 s); green, the same verdicts, spec/values.csv equal line for line | .ci/run's clock and `times` |
 | reference runs around that CI run | 27.94 s before it (27.97, 27.94 and 27.20 s) and 29.00 s after it (29.76, 29.00 and 26.69 s); ratios 282 and 272 | `make reference`, alone, the same day |
+| CI, .ci/run on a clean clone of ba5d5bb, whose model bench uses the project's own mean and least-squares code (the same parameters within 3e-14) | 131.2 CPU-minutes (130.4 user, 0.8 system), 7,872 s, in 23.6 minutes (1,416 s); green, the same verdicts, spec/values.csv equal line for line | .ci/run's clock and `times` |
+| reference runs around that CI run | 27.99 s before it (27.99, 27.56 and 29.26 s) and 26.70 s after it (26.70, 27.52 and 26.68 s); ratios 281 and 295 | `make reference`, alone, the same day |
 
-The machine is a KVM guest with 8 cores of an AMD EPYC (family 25) and 23 GiB. Three of the four ratios of these two runs of the same simulations lie over 280 (278 to 309), so the item stays open in signoff/pending (ci-budget); earlier runs of nearly the same work and the levers tried are in the design notes (Simulation cost, Run history). At a ratio of 280 a 2-core machine whose reference takes 47.5 s would need about 111 minutes. The trim bench's ten mismatch samples are the largest part of CI (about 45 %), then the start-up bench's long runs from a supply ramp and the core's settle before every whole-circuit run (about 12 % each). Single benches at one corner, outside CI and with other runs on the machine, took: trim 271 to 328 s (15 runs), supply 212 s at tt (11 runs), osc about 27 s a run, vddd 78 s, start-up 470 s at tt (five runs of 150 to 400 µs).
+The machine is a KVM guest with 8 cores of an AMD EPYC (family 25) and 23 GiB. Four of the six ratios of these three runs of the same simulations lie over 280 (272 to 309), so the item stays open in signoff/pending (ci-budget); earlier runs of nearly the same work and the levers tried are in the design notes (Simulation cost, Run history). At a ratio of 280 a 2-core machine whose reference takes 47.5 s would need about 111 minutes. The trim bench's ten mismatch samples are the largest part of CI (about 45 %), then the start-up bench's long runs from a supply ramp and the core's settle before every whole-circuit run (about 12 % each). Single benches at one corner, outside CI and with other runs on the machine, took: trim 271 to 328 s (15 runs), supply 212 s at tt (11 runs), osc about 27 s a run, vddd 78 s, start-up 470 s at tt (five runs of 150 to 400 µs).
 
 ## Blocks
 
