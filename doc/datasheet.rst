@@ -129,7 +129,7 @@ The figures below are taken at three corners of process, supply and temperature.
 Electrical characteristics
 --------------------------
 
-Every figure of this section comes from the CI run of .ci/run on commit 48ea52b named in the README (2026-12-26), except the rows that name another run or a record. Each whole-circuit run simulates the extracted netlist of the drawn core (wiring capacitance, 5,818 fF in all, and no wire resistance) together with the schematic netlists of comparator, srlatch, outbuf, relaxosc and azotick, which carry estimated wire loads. signoff words these rows "on the schematic" because comparator, srlatch and outbuf have no layout. Min and max are taken over the three corners unless the conditions name mismatch samples, and typical is the tt corner. The frequency sensitivity is the slope between the 0 and 100 °C points of each trim table.
+Every figure of this section comes from the CI run of .ci/run on commit 48ea52b named in the README (2026-12-26), except the rows that name another run or a record. Each whole-circuit run simulates the extracted netlist of the drawn core (wiring capacitance, 5,818 fF in all, and no wire resistance) together with the schematic netlists of comparator, srlatch, outbuf, relaxosc and azotick, which carry estimated wire loads. signoff words these rows "on the schematic" because comparator, srlatch and outbuf have no layout. Whole-circuit runs of the macro's netlists need ``.options method=gear reltol=5e-5 abstol=1e-13 chgtol=1e-16``, as benches/sensor.sp sets them for every whole-circuit bench (its klu only speeds the runs). With ngspice's default tolerances the runs stall at comparator edges, and in a schematic run of an earlier form of the circuit the period moved by 1.4 % between option sets (design notes, Whole circuit). Min and max are taken over the three corners unless the conditions name mismatch samples, and typical is the tt corner. The frequency sensitivity is the slope between the 0 and 100 °C points of each trim table.
 
 .. list-table::
    :header-rows: 1

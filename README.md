@@ -81,7 +81,7 @@ The planted faults: the start-up fault (unity kick mirror) was caught by startup
 
 ## Use
 
-The macro is the subcircuit azotick of cells/azotick.spice (ports above), built from core, relaxosc and outbuf, whose netlists are the other files of cells/ together with the kit's sg13g2_stdcell SPICE (the drawn core is `make layout`'s GDS, extracted by signoff); model/azotick.va is its behavioural model with the same ports, for system simulation. OUT is asynchronous to the counter's clock and is read by counting its periods against a reference clock, or reference edges within its periods, after the later supply has been up for 200 µs. The reading is linear in frequency, trimmed on each part at 0 and 100 °C; the datasheet (doc/datasheet.rst, sections Trim, Reading the output and Period jitter and averaging) gives the trim, the two ways of counting and the averaging that a resolution needs.
+The macro is the subcircuit azotick of cells/azotick.spice (ports above), built from core, relaxosc and outbuf, whose netlists are the other files of cells/ together with the kit's sg13g2_stdcell SPICE (the drawn core is `make layout`'s GDS, extracted by signoff); model/azotick.va is its behavioural model with the same ports, for system simulation. Whole-circuit runs of these netlists need `.options method=gear reltol=5e-5 abstol=1e-13 chgtol=1e-16`, as benches/sensor.sp sets them for every whole-circuit bench (its klu only speeds the runs). With ngspice's default tolerances the runs stall at comparator edges, and in a schematic run of an earlier form of the circuit the period moved by 1.4 % between option sets (design notes, Whole circuit). OUT is asynchronous to the counter's clock and is read by counting its periods against a reference clock, or reference edges within its periods, after the later supply has been up for 200 µs. The reading is linear in frequency, trimmed on each part at 0 and 100 °C; the datasheet (doc/datasheet.rst, sections Trim, Reading the output and Period jitter and averaging) gives the trim, the two ways of counting and the averaging that a resolution needs.
 
 | Command | What it does |
 |---|---|
