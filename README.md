@@ -104,13 +104,13 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 
 The test command is `make test`, which .ci/run calls after installing what it uses: pytest on the measurement code, the layout, and `signoff run` on each configuration in signoff/, whole. signoff/azotick.toml is the sensor, with the locked limits of the specification (signoff/azotick.limits.toml, which `signoff run` compares with the lock by itself), the project's own rows and two planted faults. signoff/core.toml is the drawn core alone: DRC, LVS, its extraction, the reference window under its loads and two kit rules, with a planted layout fault. .ci/run prints signoff/pending at the end, the one list of what is not met or not built, each with its reason.
 
-The last CI run, `bash .ci/run` on a clean clone of 48ea52b with an empty HOME and CI=true on this machine (8 cores, 2026-12-26, signoff 1.6c), was green (exit 0) in 24.7 minutes. The sensor's configuration ended in SIGNOFF OPEN: lock 2 of 2, spec 28 of 29 with saturation_recovery missed at fast_hot and listed in signoff/pending, and faults 2 of 2 (the start-up fault caught by startup_crossing, the reference fault, R2 and R3 shortened by 1000 µm, by model_dv_tc at -292.7 ppm/K). The core's configuration ended in SIGNOFF PASS: DRC clean, LVS matched (151 devices, 10 ports), its nine rows met and its layout fault caught by latchup_tie. Every row of the sensor gave the same figure as the release run named under Results, and so did the CI runs of fa3b3a1 and ba5d5bb, both green (Simulation cost).
+The CI run of 48ea52b, `bash .ci/run` on a clean clone with an empty HOME and CI=true on this machine (8 cores, 2026-12-26, signoff 1.6c), was green (exit 0) in 24.7 minutes. The sensor's configuration ended in SIGNOFF OPEN: lock 2 of 2, spec 28 of 29 with saturation_recovery missed at fast_hot and listed in signoff/pending, and faults 2 of 2 (the start-up fault caught by startup_crossing, the reference fault, R2 and R3 shortened by 1000 µm, by model_dv_tc at -292.7 ppm/K). The core's configuration ended in SIGNOFF PASS: DRC clean, LVS matched (151 devices, 10 ports), its nine rows met and its layout fault caught by latchup_tie. Every row of the sensor gave the same figure as the release run named under Results, and so did the CI runs of fa3b3a1 and ba5d5bb, both green, and that of e8bc6e5 (tools/results_table.py on its spec/values.csv prints the table of Results unchanged), green with the same spec and fault verdicts; its clone stood outside the folder that holds the lock, so signoff printed the lock N/A and compared nothing (Simulation cost).
 
 A release is cut only on SIGNOFF PASS of `signoff run signoff/azotick.toml --release`, which applies the release bars: nothing may be open. The release run named under Results ended in SIGNOFF FAIL, so there is no release yet, for the reasons given there.
 
 ## Simulation cost
 
-CI's CPU time is budgeted against a reference run that never changes: the osc run at tt of commit 7f8134f, 47.7 µs of the whole circuit from its operating point, rerun alone with one ngspice thread. `make reference` builds that commit from git in a scratch folder, runs its osc bench at tt and reruns the run three times. The ratio of CI's CPU time to the reference's, both taken on the same machine on the same day, must stay at most 280, so that a 2-core machine as slow as the slowest seen so far (a reference of 47.5 s) finishes CI in about 110 of its 120 minutes.
+CI's CPU time is budgeted against a reference run that never changes: the osc run at tt of commit 7f8134f, 47.7 µs of the whole circuit from its operating point, rerun alone with one ngspice thread. `make reference` builds that commit from git in a scratch folder, runs its osc bench at tt and reruns the run three times. The ratio of CI's CPU time to the reference's, both taken on the same machine on the same day, must stay at most 280. On a 2-core machine as slow as the slowest seen before 2026-12-27 (a reference of 47.5 s) that is about 111 of CI's 120 minutes; the machine of 2026-12-27 was slower (a reference of 61.2 to 64.5 s), where a ratio of 280 would take 143 to 151 minutes on 2 cores.
 
 | Measurement | Value | Source |
 |---|---|---|
@@ -122,8 +122,10 @@ CI's CPU time is budgeted against a reference run that never changes: the osc ru
 | reference runs around that CI run | 27.94 s before it (27.97, 27.94 and 27.20 s) and 29.00 s after it (29.76, 29.00 and 26.69 s); ratios 282 and 272 | `make reference`, alone, the same day |
 | CI, .ci/run on a clean clone of ba5d5bb, whose model bench uses the project's own mean and least-squares code (the same parameters within 3e-14) | 131.2 CPU-minutes (130.4 user, 0.8 system), 7,872 s, in 23.6 minutes (1,416 s); green, the same verdicts, spec/values.csv equal line for line | .ci/run's clock and `times` |
 | reference runs around that CI run | 27.99 s before it (27.99, 27.56 and 29.26 s) and 26.70 s after it (26.70, 27.52 and 26.68 s); ratios 281 and 295 | `make reference`, alone, the same day |
+| CI, .ci/run on a clean clone of e8bc6e5, which changes only the README and the datasheet after ba5d5bb, on a slower machine (2026-12-27) | 336.9 CPU-minutes (335.4 user, 1.6 system), 20,216 s, in 58.2 minutes (3,492 s); green, the same spec and fault verdicts, the table of Results unchanged; the lock not compared (N/A), since the clone stood outside the folder that holds it | .ci/run's clock and `times` |
+| reference runs around that CI run | 64.54 s before it (68.88, 57.28 and 64.54 s) and 61.22 s after it (66.34, 61.22 and 59.61 s); ratios 313 and 330 | `make reference`, alone, the same day |
 
-The machine is a KVM guest with 8 cores of an AMD EPYC (family 25) and 23 GiB. Four of the six ratios of these three runs of the same simulations lie over 280 (272 to 309), so the item stays open in signoff/pending (ci-budget); earlier runs of nearly the same work and the levers tried are in the design notes (Simulation cost, Run history). At a ratio of 280 a 2-core machine whose reference takes 47.5 s would need about 111 minutes. The trim bench's ten mismatch samples are the largest part of CI (about 45 %), then the start-up bench's long runs from a supply ramp and the core's settle before every whole-circuit run (about 12 % each). Single benches at one corner, outside CI and with other runs on the machine, took: trim 271 to 328 s (15 runs), supply 212 s at tt (11 runs), osc about 27 s a run, vddd 78 s, start-up 470 s at tt (five runs of 150 to 400 µs).
+The machine was a KVM guest with 8 cores of an AMD EPYC and 23 GiB: family 25 on 2026-12-26, family 23 at 2.0 GHz on 2026-12-27. Six of the eight ratios of these four runs of the same simulations lie over 280 (272 to 330), so the item stays open in signoff/pending (ci-budget); earlier runs of nearly the same work and the levers tried are in the design notes (Simulation cost, Run history). The trim bench's ten mismatch samples are the largest part of CI (about 45 %), then the start-up bench's long runs from a supply ramp and the core's settle before every whole-circuit run (about 12 % each). Single benches at one corner, outside CI and with other runs on the machine, took: trim 271 to 328 s (15 runs), supply 212 s at tt (11 runs), osc about 27 s a run, vddd 78 s, start-up 470 s at tt (five runs of 150 to 400 µs).
 
 ## Blocks
 
